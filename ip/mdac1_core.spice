@@ -1,0 +1,98 @@
+*------------------------------------------------------------------------------
+* mdac1_core.spice    Stage-1 flip-around MDAC with its OTA
+*------------------------------------------------------------------------------
+* Units 0 to 3 of each side form Cf, units 4 to 7 form Cs (150 fF each, 1.2 pF
+* per side). In the sampling phase every unit takes the input, or in calibration
+* its own level: the signed bus (sel) or VCM (zer). In the amplifying phase Cf
+* closes on the output and Cs joins the DASC node.
+* vfbp/vfbn return the feedback to the outputs; the parent ties them to
+* voutp/voutn, and the loop bench breaks the loop there. cmfb (the OTA's
+* common-mode control node) and tp/tn (the summing nodes) are left open by
+* the parents; the loop bench sets their DC level through them.
+
+.subckt mdac1_core vinp vinn voutp voutn vfbp vfbn cmfb tp tn vrefp vrefn vcm vicm vbn vbnc vbpc vbp
++ ps pse pa pin pinb sgn sgnb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ zer0 zer1 zer2 zer3 zer4 zer5 zer6 zer7 dup ddn dz vdd vss
+
+* input boost, one per side
+xbp vinp gbp pin pinb vdd vss boot1
+xbn vinn gbn pin pinb vdd vss boot1
+
+* units, positive side
+xu0p tp vinp vfbp busp vcm gbp sel0 zer0 pa vss unit1
+xu1p tp vinp vfbp busp vcm gbp sel1 zer1 pa vss unit1
+xu2p tp vinp vfbp busp vcm gbp sel2 zer2 pa vss unit1
+xu3p tp vinp vfbp busp vcm gbp sel3 zer3 pa vss unit1
+xu4p tp vinp dacp busp vcm gbp sel4 zer4 pa vss unit1
+xu5p tp vinp dacp busp vcm gbp sel5 zer5 pa vss unit1
+xu6p tp vinp dacp busp vcm gbp sel6 zer6 pa vss unit1
+xu7p tp vinp dacp busp vcm gbp sel7 zer7 pa vss unit1
+
+* units, negative side
+xu0n tn vinn vfbn busn vcm gbn sel0 zer0 pa vss unit1
+xu1n tn vinn vfbn busn vcm gbn sel1 zer1 pa vss unit1
+xu2n tn vinn vfbn busn vcm gbn sel2 zer2 pa vss unit1
+xu3n tn vinn vfbn busn vcm gbn sel3 zer3 pa vss unit1
+xu4n tn vinn dacn busn vcm gbn sel4 zer4 pa vss unit1
+xu5n tn vinn dacn busn vcm gbn sel5 zer5 pa vss unit1
+xu6n tn vinn dacn busn vcm gbn sel6 zer6 pa vss unit1
+xu7n tn vinn dacn busn vcm gbn sel7 zer7 pa vss unit1
+
+* calibration sign
+xsg1 busp sgn  vrefp vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ up to 7 units, 0.3 ns
+xsg2 busp sgnb vrefn vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsg3 busn sgn  vrefn vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsg4 busn sgnb vrefp vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* DASC
+xdp1 dacp dup  vrefp vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ 0.6 pF of Cs inside the loop
+xdp2 dacp ddn  vrefn vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xdp3 dacp dz   vcm   vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xdn1 dacn dup  vrefn vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xdn2 dacn ddn  vrefp vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xdn3 dacn dz   vcm   vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 ad=2.32 as=2.32 pd=17.2 ps=17.2
+
+* top plates and output reset
+xtp tp  pse vicm vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1.2 pF to vicm in 0.3 ns
+xtn tn  pse vicm vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xor voutp ps voutn vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears the idle OTA
+
+* amplifier; Cf returns to tp, so tp drives the inverting input
+xota tn tp voutp voutn vfbp vfbn cmfb vcm vbn vbn vbnc vbpc vbp ps pa vdd vss ota_tc k=1
+
+* wire and plate estimates
+cwtp  tp   vss 15f
+cwtn  tn   vss 15f
+cwdp  dacp vss 10f
+cwdn  dacn vss 10f
+cwbp  busp vss 20f
+cwbn  busn vss 20f
+.ends mdac1_core
+
+*------------------------------------------------------------------------------
+* One 150 fF unit with its four bottom-plate switches
+*------------------------------------------------------------------------------
+.subckt unit1 top in out bus vcm gin sel zer pa vss
+xc   top bot sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF, top plate on the summing node
+xsi  bot gin in  vss sky130_fd_pr__nfet_01v8     w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ boosted, 40 ps with the unit
+xsr  bot sel bus vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native: 0.3 V overdrive at 1.2 V
+xsz  bot zer vcm vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xso  bot pa  out vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6 $ inside the loop, 30 ps
+cbot bot vss 8f $ bottom-plate and wire estimate
+.ends unit1
+
+*------------------------------------------------------------------------------
+* Gate bootstrap for the eight input switches of one side
+*------------------------------------------------------------------------------
+* Gate rises to vin + 0.85 vdd; no gate oxide sees more than vdd.
+.subckt boot1 vin gate clk clkb vdd vss
+xcb  top bot sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, 7x the switch gates
+xmc  top gate vdd top sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges cb while off
+xmb  bot clkb vss vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt  gate ctl top top sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the gate in 0.3 ns
+xmz  ctl clk bot vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu  ctl clk vdd vdd  sky130_fd_pr__pfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi  bot gate vin vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ties cb to the input
+xmk  gate vdd gk vss  sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps gk below vdd
+xmo  gk clkb vss vss  sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends boot1
