@@ -36,6 +36,7 @@ def main():
     print(f"b = {fit['b']:.6f}")
     print(f"vos_mv = {fit['vos'] * 1e3:.4f}")
     print(f"step_mv = {fit['step'] * 1e3:.4f}")
+    print(f"vod_peak_mv = {np.abs(vod).max() * 1e3:.2f}")
     print(f"levels = {LEVELS}")
 
 

@@ -67,3 +67,57 @@ The solve was slow because each update returned NumPy scalars; they are plain
 floats now. A spectrum bug that counted DC as noise was caught only by the
 engine test at first; a direct test (a DC shift leaves SNR unchanged) was
 added.
+
+Comparator latch and trip point
+-------------------------------
+
+A StrongARM whose latch was reset low under a clocked PMOS head took more than
+5 ns to decide at ss_n40C_1v71: at 1.71 V the kit's thresholds leave almost no
+region where the latch NMOS and PMOS conduct together. The plain StrongARM
+with one shared tail then tripped at 172, 122 and 89 mV for input common
+modes of 0.8, 0.9 and 1.0 V, because the pair's gain follows its overdrive.
+The comparator now has one clocked switch per side with the signal and
+threshold pairs in triode below them (gain nearly independent of common
+mode), an lvt PMOS cross pair (regular PMOS stalled both latch nodes near
+0.7 V at ss_n40C_1v71) and weak output pull-ups. Kickback through the
+threshold switches moved the sub-ADC's trip points 7 to 9 mV low; 4 um
+switches, 98 fF on each threshold pin and a threshold pair 1.7 % wider fixed
+it. The flash's shared taps needed 392 fF instead of 200 fF. The hold latch
+took more than 4 ns to flip at ss_n40C_1v71 until its NMOS became lvt
+2/0.5 um, and the select drivers' PMOS went from 8 to 10 um for a 0.24 ns
+edge. The trip point still moves by up to 11 mV over input common modes of
+0.8 to 1.0 V (10 mV budget); the redundancy of +/-125 mV absorbs it.
+
+Forced decision taken from the next conversion
+----------------------------------------------
+
+With a first sub-ADC written for a speed trial, stage 2's calibration records
+carried the forced decision of the following cycle (adc deck, tt_027C_1v80):
+the forced set and reset of its hold latches stayed open for the whole strobe
+and saw the control latches reopen in p1. The sub-ADC now forces through the
+comparators' threshold pins, which a StrongARM reads only at the rising
+strobe, so later moves of frc and frcd cannot reach dh and dl.
+
+Pipeline common mode at start-up
+--------------------------------
+
+From the operating point ngspice finds, where every CMFB node floats, the
+back-end stages' output common mode sat at VDD for twelve cycles and then
+swung down to 0.25 V (adc deck, tt_027C_1v80, first 0.7 us). A stage whose
+input common mode is far off loses its summing-node common mode, its pair
+turns off and its output goes to the rail, which the next stage repeats. The
+converter benches start each OTA's output at VCM and its CMFB node at a
+typical level (.ic), and the stages settle within eight cycles; the power-up
+itself is what the startup bench shows, on stage 1.
+
+Simulator tolerances
+--------------------
+
+With reltol = 2e-3 the adc deck gave 57.1 dB and a Be of +0.087 for stage 2;
+with reltol = 1e-3 it gave 61.4 dB and +0.022 (tt_027C_1v80, same circuit).
+A residue run at reltol = 1e-3 and trtol = 15 showed 0.2 mV of scatter on
+the input pins, which made the fit error 0.56 LSB; reading the level of the
+bench source ahead of its 25 ohm instead, the error is 0.12 LSB at those
+settings and 0.013 LSB with the default trtol. The benches use trapezoidal
+integration with reltol = 1e-3; only the adc deck keeps trtol = 15 for run
+time.

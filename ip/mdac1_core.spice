@@ -75,7 +75,7 @@ cwbn  busn vss 20f
 .subckt unit1 top in out bus vcm gin sel zer pa vss
 xc   top bot sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF, top plate on the summing node
 xsi  bot gin in  vss sky130_fd_pr__nfet_01v8     w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ boosted, 40 ps with the unit
-xsr  bot sel bus vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native: 0.3 V overdrive at 1.2 V
+xsr  bot sel bus vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native: 0.44 V overdrive at 1.2 V, ss -40 C
 xsz  bot zer vcm vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xso  bot pa  out vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6 $ inside the loop, 30 ps
 cbot bot vss 8f $ bottom-plate and wire estimate
