@@ -121,3 +121,19 @@ bench source ahead of its 25 ohm instead, the error is 0.12 LSB at those
 settings and 0.013 LSB with the default trtol. The benches use trapezoidal
 integration with reltol = 1e-3; only the adc deck keeps trtol = 15 for run
 time.
+
+Converter run time at the fast corner
+-------------------------------------
+
+The adc deck took about 75 minutes at ff_n40C_1v89 against 27 to 31 at the
+other corners (design runs with ``signoff sim``). Short runs of 0.6 us showed
+9.1 Newton iterations a time point at ff_n40C_1v89 against 4.7 at
+tt_027C_1v80, and the clock generator alone, from the residue bench, gave
+7.5 against 4.2: its large output drivers switch in a few picoseconds at the
+fast corner and Newton needs many steps through each edge. Device bypass
+saved a fifth but changed decisions; gear integration and the default trtol
+saved about 30 % at ff_n40C_1v89 but cost 50 to 65 % at tt_027C_1v80; xmu,
+cshunt and a longer iteration limit changed nothing. The deck is unchanged
+and its limit is 120 minutes; the 15-minute budget stays open on the
+pending list. A clock generator whose output stages are sized for the real
+switch loads only, with slower internal edges, is the next thing to try.

@@ -59,9 +59,10 @@ CI run. Each status names the run it comes from.
      - medium
      - sampling bench of the stage-1 front end (bench source to held charge)
        at every corner; the adc bench prints its 64-sample SFDR.
-     - sampling and adc in every CI run (figures in the README). The planted
-       weaker bootstrap comes with the model and stands in
-       ``signoff/pending``.
+     - adc in every CI run; sampling at every corner by ``make sampling``,
+       recorded in ``doc/sampling.txt`` (figures in the README), since the
+       sign-off runs only the benches that a row uses. The planted weaker
+       bootstrap comes with the model and stands in ``signoff/pending``.
    * - R6
      - A small true B lets noise flip the sign of Be and fire restarts.
      - medium

@@ -8,6 +8,16 @@ removed by bootstrapped digital calibration through a calibration DAC built from
 capacitors. The whole circuit is hand-written SPICE on the kit's devices; the calibration engine, the
 model and the drawn stage-1 core are still to come (section 5).
 
+On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45 and `signoff`, two commands do the
+set-up and the work:
+
+    bash .ci/run    # installs make, rsync and NumPy where missing, then passes the tests (make test)
+    make adc        # the main job: the whole converter at tt_027C_1v80 (about 30 minutes);
+                    # prints sndr_db, sfdr_db, power_mw and the Ge, Be and G it calibrated
+
+`signoff` is a tool that the project needs, installed with the machine; only its verdict SIGNOFF
+PASS, on its last line, is signed off (section 4).
+
 ## 1 Block diagram
 
 The signal path, clocks and calibration controls are shown below.
@@ -77,7 +87,7 @@ which runs the unit tests of the measurement scripts and then `signoff run signo
 | residue | stage 1 loaded by the stage-2 core, 64 levels over +/-0.875 of full scale, G/B fit | residue_err, residue_err_mismatch, residue_err_stretch |
 | loop | loop gains by Tian's method with the switches held at their amplifying levels | pm_stage1, pm_stage2, pm_backend, pm_cmfb |
 | startup | 1 us supply ramp on bias, clkgen and stage 1 | startup |
-| sampling | stage-1 front end from the bench source to the held charge | none locked |
+| sampling | stage-1 front end from the bench source to the held charge (`make sampling`, not in CI: no row uses it) | none locked |
 
 `make switch-sweep` sweeps the on-resistance of every switch type at ss_n40C_1v71, ss_085C_1v71 and
 ff_n40C_1v89; its last result is kept in `doc/switch_ron.txt`.
