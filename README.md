@@ -37,11 +37,38 @@ The signal path, clocks and calibration controls are shown below.
 
 ## 2 Results
 
-Each figure below comes from the CI run named in its column, on the schematic (transistor level, with
-junction areas and estimated wire and plate loads); nothing is extracted yet and no model exists yet.
-The limits are the specification's.
+Every figure below is from the schematic (transistor level, with junction areas and estimated wire
+and plate loads); nothing is extracted yet and no model exists yet. The limits are the
+specification's. Unless a row says otherwise, the figures come from the CI run of commit cf18950 on a
+clean clone (`bash .ci/run`, 2026-12-21), one column a corner.
 
-RESULTS-TABLE
+| Row (bench) | Limit | tt_027C_1v80 | ss_n40C_1v71 | ss_085C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|---|
+| function_tt, function: SNDR after calibration (adc) | >= 56 dB | 62.09 | 58.57 | 62.47 | 62.67 |
+| SNDR before calibration, G = 2 (adc, printed only) | | 56.44 | 56.58 | 55.58 | 56.19 |
+| SFDR, 64 samples (adc, printed only) | model row: >= 66 dB | 70.35 | 61.96 | 67.57 | 70.43 |
+| power (adc) | <= 8 mW at tt | 5.40 | 4.89 | 5.07 | 5.72 |
+| Ge1 / Be1 (adc) | | 1.9915 / -0.0027 | 1.9926 / +0.0018 | 1.9915 / -0.0024 | 1.9885 / +0.0055 |
+| Ge2 / Be2 (adc) | | 1.9908 / -0.0037 | 1.9932 / +0.0035 | 1.9917 / -0.0074 | 1.9917 / -0.0074 |
+| shared G of stages 3 to 11 (adc) | | 1.9878 | 1.9960 | 1.9878 | 1.9878 |
+| residue_err: fit error (residue) | <= 0.5 LSB (stretch 0.25) | 0.042 | 0.014 | 0.028 | 0.0036 |
+| fitted g / b of stage 1 (residue) | | 1.9906 / -0.0001 | 1.9926 / -0.0004 | 1.9904 / -0.0008 | 1.9898 / -0.0003 |
+| largest stage-1 residue (residue, printed only) | back end's range 500 mV | 373 mV | 374 mV | 373 mV | 373 mV |
+| residue_err_mismatch: worst of 8 seeds at tt (residue) | <= 0.5 LSB | 0.051 (seed 6); fitted stage offset -8.1 to +36.6 mV, largest residue 376 to 446 mV over the seeds | | | |
+| pm_stage1 (loop) | >= 60 deg | 105.8 | 107.0 | 111.1 | 100.1 |
+| pm_stage2 (loop) | >= 60 deg | 107.9 | 109.3 | 113.0 | 101.8 |
+| pm_backend (loop) | >= 60 deg | 106.9 | 108.4 | 113.9 | 100.7 |
+| pm_cmfb (loop) | >= 45 deg | 95.2 | 95.3 | 97.1 | 93.8 |
+| stage-1 loop gain at DC / unity-gain frequency (loop) | | 46.5 dB / 243 MHz | 48.7 dB / 246 MHz | 46.5 dB / 222 MHz | 45.9 dB / 286 MHz |
+| startup: settling after a 1 us supply ramp (startup) | <= 2 us | 0.25 | 0.40 | 0.25 | 0.15 |
+| sampling HD3 / SFDR of the stage-1 front end (sampling; `make sampling` run on 2026-12-21, recorded in `doc/sampling.txt`) | none locked | -96.3 / 91.7 dB | -83.8 / 83.8 dB | -87.3 / 87.3 dB | -99.4 / 87.3 dB |
+
+The SNDR of an ideal 10-bit converter at -1 dBFS is 60.9 dB. Ge and Be are solved by the adc bench's
+post script from codes that the converter took through its own calibration DAC with forced decisions
+(design review R2); the calibration engine RTL that will do this on chip is not built yet. Each is solved from one short record, so it moves in steps of the back end's raw code (the shared G is 2 - 25/2048 at three corners). The weakest
+margin is at ss_n40C_1v71, where the 64-sample SFDR is 62.0 dB (third harmonic) and the SNDR 2.6 dB
+over its limit; its cause is not found yet. Power is stated at tt_027C_1v80 only; the other corners
+are printed for reference.
 
 ## 3 Interface
 
@@ -92,14 +119,30 @@ which runs the unit tests of the measurement scripts and then `signoff run signo
 `make switch-sweep` sweeps the on-resistance of every switch type at ss_n40C_1v71, ss_085C_1v71 and
 ff_n40C_1v89; its last result is kept in `doc/switch_ron.txt`.
 
-CPU-TABLE
+CPU time of each bench per corner, as wall time of its run in the CI run of commit cf18950 (from the
+times at which each run folder's deck and log were written; every bench shares the 8 cores with the
+others, ngspice on one thread), against the budgets of the architecture's section 4:
+
+| Bench | Budget per corner | tt_027C_1v80 | ss_n40C_1v71 | ss_085C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|---|
+| adc | 15 min | 33.7 min | 36.2 min | 32.7 min | 78.4 min |
+| residue | 2 min | 3.3 min (8 mismatch seeds 2.6 to 3.0 min each) | 3.7 min | 3.4 min | 5.3 min |
+| loop | 2 min | 13 s | 14 s | 10 s | 36 s |
+| startup | 2 min | 4.7 min | 5.0 min | 4.7 min | 9.1 min |
+| sampling (`make sampling` on 2026-12-21, beside the CI run, not in CI) | 2 min | 4.2 min | 4.5 min | 4.2 min | 6.8 min |
+
+The whole CI run took 84 minutes (planted fault included, 4.9 minutes). It ended SIGNOFF FAIL for one item only: `signoff/pending` held a row for the model's stretch SNDR row, which gates nothing and so can never fail; that row has been removed since, and the whole CI has not been run again on the commit that removed it. The adc, residue, startup and sampling benches are over budget. Short runs of
+the adc and residue decks showed that most of their time points are set by the clock generator's
+edges (design notes, "Converter run time at the fast corner"); startup and sampling were not examined.
+The budgets stand open in `signoff/pending`. The limits in `signoff/adc.toml` are
+time-outs with room over these times.
 
 ## 5 Status
 
 The design review and its cases are kept in `doc/design_review.rst`, the design failures met so far
 in `doc/design_notes.rst`. The real-number model, the calibration engine RTL with its bench, reset
 test and flow, the drawn stage-1 core and the datasheet are not built yet; they, and every locked row
-they serve, stand in `signoff/pending`.
+they serve, stand in `signoff/pending`. So do the open budgets: the CPU time of the benches, the sub-ADC threshold error (11 mV against 10) and the stage-1 offset under mismatch (up to 36.6 mV, where the model sweep of review R1 assumes 5 mV).
 
 ## 6 Tools
 
