@@ -85,8 +85,25 @@ switches, 98 fF on each threshold pin and a threshold pair 1.7 % wider fixed
 it. The flash's shared taps needed 392 fF instead of 200 fF. The hold latch
 took more than 4 ns to flip at ss_n40C_1v71 until its NMOS became lvt
 2/0.5 um, and the select drivers' PMOS went from 8 to 10 um for a 0.24 ns
-edge. The trip point still moves by up to 11 mV over input common modes of
-0.8 to 1.0 V (10 mV budget); the redundancy of +/-125 mV absorbs it.
+edge. The trip points still follow the input common mode: over 0.8 to
+1.0 V the worst threshold error is 11.0 mV at ss_085C_1v71 and 10.0 mV at
+ss_n40C_1v71 (``make sacomp``, 10 mV budget); the redundancy of +/-125 mV
+absorbs it.
+
+Comparator offset over mismatch
+-------------------------------
+
+Over 16 fixed seeds at ss_n40C_1v71 the sub-ADC comparators show 77.9 mV of
+offset at 3 sigma (0.9 V common mode, ``make sacomp``), against the 45 mV
+budget and the 35 to 41 mV that runs of the comparator alone had given while
+designing. The spread grows with the common mode, from a sigma of 16 mV at
+0.8 V to 37 mV at 1.0 V, as latch mismatch is referred back through the low
+gain of the triode input quad. The comparator is unchanged so far and the
+budget stands open on the pending list; a larger latch or more gain in the
+quad is the next thing to try. At reltol = 1e-3 a mismatched latch decided
+out of order up to 6 mV from its trip point, so the comparator bench runs at
+1e-4; the converter benches keep 1e-3, where a decision that close to a
+threshold falls inside the redundancy.
 
 Forced decision taken from the next conversion
 ----------------------------------------------
@@ -95,8 +112,9 @@ With a first sub-ADC written for a speed trial, stage 2's calibration records
 carried the forced decision of the following cycle (adc deck, tt_027C_1v80):
 the forced set and reset of its hold latches stayed open for the whole strobe
 and saw the control latches reopen in p1. The sub-ADC now forces through the
-comparators' threshold pins, which a StrongARM reads only at the rising
-strobe, so later moves of frc and frcd cannot reach dh and dl.
+comparators' threshold pins, which a StrongARM reads only from the rising
+strobe until its latch has decided, so later moves of frc and frcd cannot
+reach dh and dl.
 
 Pipeline common mode at start-up
 --------------------------------
@@ -138,6 +156,18 @@ and its limit is 120 minutes; the 15-minute budget stays open on the
 pending list. A clock generator whose output stages are sized for the real
 switch loads only, with slower internal edges, is the next thing to try.
 
+A second round of 0.3 us runs at ff_n40C_1v89 separated the clock generator
+from its loads. With the generator replaced by ideal pulse sources of 80 ps
+edges (a diagnostic deck, not kept) the converter took 8328 Newton iterations
+against 11807, 4.8 a time point against 9.7; what remains comes from more time
+points through the fast corner's edges in every stage. Breakpoint marks
+(pulse sources tied to no node, with edges 0.5 to 1.9 ns after each CLK
+edge) saved 26 % of the iterations at ff_n40C_1v89 but added 29 % at
+tt_027C_1v80, and were not kept. A clock generator that cost nothing would
+still leave the fast corner at about 70 % of its time and every corner above
+15 minutes, so the budget needs fewer back-end devices or fewer time points
+and stays open.
+
 Sign-off configuration
 ----------------------
 
@@ -149,3 +179,9 @@ still prints the largest residue, and ``make sampling`` records the sampling
 bench at every corner. The CI run of commit cf18950 then failed on one item:
 the pending list held a row for the model's stretch SNDR row, which gates
 nothing and so never fails; the row was removed.
+
+The CI script compared the whole verdict line of the sign-off with the bare
+words SIGNOFF OPEN, but the line goes on with the design's name and a summary
+of the groups. The CI run of commit f4b0a57 therefore failed after 89 minutes
+although every failed item stood on the pending list. The script now matches
+the verdict word at the start of the line.

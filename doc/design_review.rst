@@ -82,12 +82,13 @@ CI run. Each status names the run it comes from.
      - CPU budget per bench and corner; start-up on bias, clkgen and stage 1
        only; adc at most 6.5 us simulated; circuit faults aimed at short
        benches.
-     - Open. CI run of commit cf18950 (wall time per run, benches sharing 8
-       cores): adc 32.7 to 36.2 minutes at three corners and 78.4 at
-       ff_n40C_1v89, residue 2.6 to 5.3, startup 4.7 to 9.1, loop under one
-       minute; the whole run 84 minutes. In the adc and residue decks the clock
-       generator's edges set most time points. Tabled in the README; the budgets stand in
-       ``signoff/pending`` (cpu_adc, cpu_short).
+     - Open. CI run of commit b6e10ea (wall time per run, benches sharing 8
+       cores): adc 32.5 to 35.8 minutes at three corners and 80.0 at
+       ff_n40C_1v89, residue 3.3 to 6.3, startup 5.5 to 8.6, loop under one
+       minute; the whole run 85 minutes. At the fast corner the clock
+       generator's edges cost about 30 % of the adc deck's Newton iterations
+       and fast edges in every stage the rest. Tabled in the README; the
+       budgets stand in ``signoff/pending`` (cpu_adc, cpu_short).
    * - C1
      - Calibration controls move about 1 ns after rising CLK, which is also
        where stage 2 ends its sampling, so its level or forced decision can

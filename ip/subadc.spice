@@ -48,7 +48,8 @@ Xd0in   d0b    d0l    vss    vss  sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad
 * threshold pins
 *------------------------------------------------------------------------------
 * A forced comparator gets one threshold pin pulled to vdd; the comparator
-* samples the pins only at the rising edge of st, so later moves are ignored.
+* reads the pins only until its latch decides after the rising edge of st, so
+* later moves are ignored.
 * The pull-up source node of each pair rests on one of its pins in normal mode.
 
 * pull-ups

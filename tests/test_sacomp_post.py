@@ -1,0 +1,180 @@
+#------------------------------------------------------------------------------
+# test_sacomp_post.py    Known answers of the comparator bench post script
+#------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from benches import sacomp_post as post
+from benches import sacomp_spread
+from benches.wave import WaveError
+
+CASES  = Path(__file__).parent / "cases"
+ROOT   = Path(__file__).resolve().parents[1]
+VDD    = 1.8
+PERIOD = 50e-9
+PITCH  = 0.5e-3
+STEPS  = 24
+TAU    = 40e-12
+
+
+def delay_law(overdrive, base):
+    """Regeneration time of an ideal latch: longer by TAU for each factor e less overdrive."""
+    return base - TAU * np.log(np.abs(overdrive) / 1e-3)
+
+
+def write_record(folder, trips, bases, name="sacomp_wave.txt"):
+    """A decision record of the deck's six staircases.
+
+    trips:  {("low" or "high", common mode): trip point}, each trip on a midpoint between steps
+    bases:  {("low" or "high", +1 or -1): decision time at 1 mV overdrive on that side}
+    """
+    rows = []
+    start = post.FIRST + PERIOD / 4
+    for mode in post.COMMONS:
+        for staircase in ("low", "high"):
+            trip = trips[(staircase, mode)]
+            for step in range(STEPS):
+                level = trip + PITCH * (step - STEPS / 2 + 0.5)
+                rows += cycle(start, level, mode, trips, bases)
+                start += PERIOD
+    table = np.array(rows)
+    path = Path(folder) / name
+    header = " time v(vipsrc) v(vinsrc) v(st) v(xsub.hp) v(xsub.hn) v(xsub.lp) v(xsub.ln)"
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in table) + "\n")
+    return path
+
+
+def cycle(start, level, mode, trips, bases):
+    """Time points of one strobe: reset, rise, decision, fall."""
+    strobe = start + 22e-9
+    knots = [start, strobe - 0.1e-9, strobe + 0.1e-9, start + 45e-9, start + 45.2e-9, start + 45.4e-9]
+    outputs = []
+    for name in ("high", "low"):
+        overdrive = level - trips[(name, mode)]
+        side = 1 if overdrive > 0 else -1
+        decided = strobe + delay_law(overdrive, bases[(name, side)])
+        knots += [decided - 5e-12, decided + 5e-12]
+        outputs.append((side, decided))
+    knots = sorted(knots)
+    st = np.interp(knots, [start, strobe - 0.1e-9, strobe + 0.1e-9, start + 45e-9, start + 45.2e-9],
+                   [0, 0, VDD, VDD, 0])
+    columns = [np.array(knots), np.full(len(knots), mode + level / 2), np.full(len(knots), mode - level / 2), st]
+    for side, decided in outputs:
+        rising = np.interp(knots, [start, decided - 5e-12, decided + 5e-12, start + 45.2e-9, start + 45.4e-9],
+                           [0, 0, VDD, VDD, 0])
+        columns += [rising, np.zeros(len(knots))] if side > 0 else [np.zeros(len(knots)), rising]
+    return list(np.column_stack(columns))
+
+
+class KnownRecord(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def measure(self, trips, bases):
+        return post.measure(post.read_record(write_record(self.folder.name, trips, bases)), VDD)
+
+    def trips(self, low, high):
+        return {(name, mode): value for mode in post.COMMONS
+                for name, value in (("low", low(mode)), ("high", high(mode)))}
+
+    def test_trip_points_errors_and_offsets(self):
+        trips = self.trips(lambda mode: -0.13025, lambda mode: 0.12275 + (mode - 0.9) * 0.02)
+        bases = {(name, side): 0.9e-9 for name in ("low", "high") for side in (1, -1)}
+        figures = self.measure(trips, bases)
+        self.assertAlmostEqual(figures["low_trip_0v8_mv"], -130.25, places=6)
+        self.assertAlmostEqual(figures["high_trip_0v8_mv"], 120.75, places=6)
+        self.assertAlmostEqual(figures["high_trip_1v0_mv"], 124.75, places=6)
+        self.assertAlmostEqual(figures["low_offset_mv"], -5.25, places=6)
+        self.assertAlmostEqual(figures["high_offset_mv"], -2.25, places=6)
+        self.assertAlmostEqual(figures["threshold_error_mv"], 5.25, places=6)
+
+    def test_worst_threshold_error_in_both_orders(self):
+        bases = {(name, side): 0.9e-9 for name in ("low", "high") for side in (1, -1)}
+        figures = self.measure(self.trips(lambda mode: -0.12475, lambda mode: 0.13325), bases)
+        self.assertAlmostEqual(figures["threshold_error_mv"], 8.25, places=6)
+        figures = self.measure(self.trips(lambda mode: -0.13325, lambda mode: 0.12475), bases)
+        self.assertAlmostEqual(figures["threshold_error_mv"], 8.25, places=6)
+
+    def test_decision_time_slower_side_in_both_orders(self):
+        trips = self.trips(lambda mode: -0.12525, lambda mode: 0.12525)
+        expected = delay_law(1e-3 - PITCH / 2, 1.2e-9)
+        for slow in (("high", 1), ("high", -1), ("low", 1), ("low", -1)):
+            bases = {(name, side): 0.8e-9 for name in ("low", "high") for side in (1, -1)}
+            bases[slow] = 1.2e-9
+            figures = self.measure(trips, bases)
+            self.assertAlmostEqual(figures["decision_ns"], expected * 1e9, places=4, msg=str(slow))
+
+    def test_staircase_that_misses_the_trip_fails(self):
+        with self.assertRaises(WaveError):
+            post.trip_point(np.arange(24) * PITCH, np.ones(24, dtype=int))
+        with self.assertRaises(WaveError):
+            post.trip_point(np.arange(24) * PITCH, np.zeros(24, dtype=int))
+
+    def test_worst(self):
+        self.assertEqual(post.worst([-3.0, 2.0]), 3.0)
+        self.assertEqual(post.worst([2.0, -3.0]), 3.0)
+        self.assertEqual(post.worst([3.0, -2.0]), 3.0)
+
+
+class BadRecords(unittest.TestCase):
+
+    def run_post(self, folder):
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+        return subprocess.run([sys.executable, str(ROOT / "benches" / "sacomp_post.py")], env=environment,
+                              capture_output=True, text=True, cwd=ROOT)
+
+    def test_missing_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(WaveError):
+                post.read_record(Path(folder) / "sacomp_wave.txt")
+            self.assertNotEqual(self.run_post(folder).returncode, 0)
+
+    def test_garbled_record_fails(self):
+        with self.assertRaises(WaveError):
+            post.read_record(CASES / "sacomp_garbled" / "sacomp_wave.txt")
+        self.assertNotEqual(self.run_post(CASES / "sacomp_garbled").returncode, 0)
+
+
+class OffsetSpread(unittest.TestCase):
+
+    def write_seeds(self, folder, pairs):
+        for number, (low, high) in enumerate(pairs, start=1):
+            run = Path(folder) / f"ss_n40C_1v71_sample_{number}"
+            run.mkdir()
+            (run / "post.log").write_text(f"low_trip_0v9_mv = -120.0\nlow_offset_mv = {low}\nhigh_offset_mv = {high}\n")
+
+    def test_seeds_in_number_order_and_three_sigma(self):
+        pairs = [(float(number), -2.0 * number) for number in range(1, 12)]
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_seeds(folder, pairs)
+            seeds = sacomp_spread.offsets(folder)
+        self.assertEqual(seeds[9].tolist(), [10.0, -20.0])
+        mean, three_sigma = sacomp_spread.spread(seeds)
+        values = np.array(pairs).ravel()
+        self.assertAlmostEqual(mean, values.mean())
+        self.assertAlmostEqual(three_sigma, 3 * np.sqrt(((values - values.mean()) ** 2).sum() / (values.size - 1)))
+
+    def test_missing_figure_or_seeds_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_seeds(folder, [(1.0, 2.0), (3.0, "x")])
+            with self.assertRaises(ValueError):
+                sacomp_spread.offsets(folder)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_seeds(folder, [(1.0, 2.0)])
+            with self.assertRaises(ValueError):
+                sacomp_spread.offsets(folder)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -39,8 +39,9 @@ The signal path, clocks and calibration controls are shown below.
 
 Every figure below is from the schematic (transistor level, with junction areas and estimated wire
 and plate loads); nothing is extracted yet and no model exists yet. The limits are the
-specification's. Unless a row says otherwise, the figures come from the CI run of commit cf18950 on a
-clean clone (`bash .ci/run`, 2026-12-21), one column a corner.
+specification's. Unless a row says otherwise, the figures come from the CI run of commit b6e10ea on a
+clean clone (`bash .ci/run`, 2026-12-21), one column a corner; the CI run of commit cf18950 gave the
+same figures.
 
 | Row (bench) | Limit | tt_027C_1v80 | ss_n40C_1v71 | ss_085C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
@@ -62,6 +63,9 @@ clean clone (`bash .ci/run`, 2026-12-21), one column a corner.
 | stage-1 loop gain at DC / unity-gain frequency (loop) | | 46.5 dB / 243 MHz | 48.7 dB / 246 MHz | 46.5 dB / 222 MHz | 45.9 dB / 286 MHz |
 | startup: settling after a 1 us supply ramp (startup) | <= 2 us | 0.25 | 0.40 | 0.25 | 0.15 |
 | sampling HD3 / SFDR of the stage-1 front end (sampling; `make sampling` run on 2026-12-21, recorded in `doc/sampling.txt`) | none locked | -96.3 / 91.7 dB | -83.8 / 83.8 dB | -87.3 / 87.3 dB | -99.4 / 87.3 dB |
+| sub-ADC worst threshold error over input common modes of 0.8 to 1.0 V (sacomp; `make sacomp`, recorded in `doc/sacomp.txt`) | block budget 10 mV | 9.5 mV | 10.0 mV | 11.0 mV | 10.0 mV |
+| sub-ADC decision time at 1 mV (sacomp, `make sacomp`) | block budget 1.5 ns at ss_n40C_1v71 | 0.98 ns | 0.97 ns | 1.30 ns | 0.72 ns |
+| sub-ADC comparator offset, 3 sigma of 32 comparators over 16 fixed seeds (sacomp, `make sacomp`) | block budget 45 mV | | 77.9 mV (worst -65.5 mV; one seed decides in 1.59 ns) | | |
 
 The SNDR of an ideal 10-bit converter at -1 dBFS is 60.9 dB. Ge and Be are solved by the adc bench's
 post script from codes that the converter took through its own calibration DAC with forced decisions
@@ -115,34 +119,42 @@ which runs the unit tests of the measurement scripts and then `signoff run signo
 | loop | loop gains by Tian's method with the switches held at their amplifying levels | pm_stage1, pm_stage2, pm_backend, pm_cmfb |
 | startup | 1 us supply ramp on bias, clkgen and stage 1 | startup |
 | sampling | stage-1 front end from the bench source to the held charge (`make sampling`, not in CI: no row uses it) | none locked |
+| sacomp | the sub-ADC with its stage-1 loads, input staircases of 0.5 mV steps about both thresholds at common modes of 0.8, 0.9 and 1.0 V, and 16 mismatch seeds at ss_n40C_1v71 (`make sacomp`, not in CI: no row uses it) | none locked |
 
 `make switch-sweep` sweeps the on-resistance of every switch type at ss_n40C_1v71, ss_085C_1v71 and
 ff_n40C_1v89; its last result is kept in `doc/switch_ron.txt`.
 
-CPU time of each bench per corner, as wall time of its run in the CI run of commit cf18950 (from the
-times at which each run folder's deck and log were written; every bench shares the 8 cores with the
-others, ngspice on one thread), against the budgets of the architecture's section 4:
+CPU time of each bench per corner, as wall time of its run in the CI run of commit b6e10ea on a
+clean clone (from the times at which each run folder's deck and last file were written; every bench
+shares the 8 cores with the others, ngspice on one thread, and up to three design runs of 0.3 us
+adc decks and the comparator bench ran beside it), against the budgets of the architecture's
+section 4:
 
 | Bench | Budget per corner | tt_027C_1v80 | ss_n40C_1v71 | ss_085C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| adc | 15 min | 33.7 min | 36.2 min | 32.7 min | 78.4 min |
-| residue | 2 min | 3.3 min (8 mismatch seeds 2.6 to 3.0 min each) | 3.7 min | 3.4 min | 5.3 min |
-| loop | 2 min | 13 s | 14 s | 10 s | 36 s |
-| startup | 2 min | 4.7 min | 5.0 min | 4.7 min | 9.1 min |
-| sampling (`make sampling` on 2026-12-21, beside the CI run, not in CI) | 2 min | 4.2 min | 4.5 min | 4.2 min | 6.8 min |
+| adc | 15 min | 33.9 min | 35.8 min | 32.5 min | 80.0 min |
+| residue | 2 min | 3.3 min (8 mismatch seeds 3.7 to 4.4 min each) | 3.5 min | 3.3 min | 6.3 min |
+| loop | 2 min | 12 s | 18 s | 12 s | 54 s |
+| startup | 2 min | 5.7 min | 5.8 min | 5.5 min | 8.6 min |
+| sampling (`make sampling` on 2026-12-21, not in CI) | 2 min | 4.2 min | 4.5 min | 4.2 min | 6.8 min |
+| sacomp (`make sacomp` on 2026-12-21, not in CI; 16 seeds at ss_n40C_1v71 took 1.5 to 2.0 min each) | 2 min | 1.6 min | 1.7 min | 1.6 min | 1.8 min |
 
-The whole CI run took 84 minutes (planted fault included, 4.9 minutes). It ended SIGNOFF FAIL for one item only: `signoff/pending` held a row for the model's stretch SNDR row, which gates nothing and so can never fail; that row has been removed since, and the whole CI has not been run again on the commit that removed it. The adc, residue, startup and sampling benches are over budget. Short runs of
-the adc and residue decks showed that most of their time points are set by the clock generator's
-edges (design notes, "Converter run time at the fast corner"); startup and sampling were not examined.
-The budgets stand open in `signoff/pending`. The limits in `signoff/adc.toml` are
-time-outs with room over these times.
+The whole CI run took 85 minutes, planted fault included (4.4 minutes), and ended SIGNOFF OPEN with
+every failed item on `signoff/pending`. The CI run of the commit before it, f4b0a57, had ended the
+same way after 89 minutes but failed because the CI script did not recognise the verdict line (design
+notes, "Sign-off configuration"). The adc, residue, startup and sampling benches are over budget.
+Short runs of the adc deck showed that the clock generator's edges cost the fast corner about 30 % of
+its Newton iterations and that more time points through fast edges in every stage cost the rest (design
+notes, "Converter run time at the fast corner"); startup and sampling were not examined. The budgets
+stand open in `signoff/pending`. The limits in `signoff/adc.toml` are time-outs with room over these
+times.
 
 ## 5 Status
 
 The design review and its cases are kept in `doc/design_review.rst`, the design failures met so far
 in `doc/design_notes.rst`. The real-number model, the calibration engine RTL with its bench, reset
 test and flow, the drawn stage-1 core and the datasheet are not built yet; they, and every locked row
-they serve, stand in `signoff/pending`. So do the open budgets: the CPU time of the benches, the sub-ADC threshold error (11 mV against 10) and the stage-1 offset under mismatch (up to 36.6 mV, where the model sweep of review R1 assumes 5 mV).
+they serve, stand in `signoff/pending`. So do the open budgets: the CPU time of the benches, the sub-ADC threshold error (11 mV against 10), the comparator offset under mismatch (77.9 mV 3 sigma against 45) and the stage-1 offset under mismatch (up to 36.6 mV, where the model sweep of review R1 assumes 5 mV).
 
 ## 6 Tools
 
