@@ -97,13 +97,32 @@ Over 16 fixed seeds at ss_n40C_1v71 the sub-ADC comparators show 77.9 mV of
 offset at 3 sigma (0.9 V common mode, ``make sacomp``), against the 45 mV
 budget and the 35 to 41 mV that runs of the comparator alone had given while
 designing. The spread grows with the common mode, from a sigma of 16 mV at
-0.8 V to 37 mV at 1.0 V, as latch mismatch is referred back through the low
-gain of the triode input quad. The comparator is unchanged so far and the
-budget stands open on the pending list; a larger latch or more gain in the
-quad is the next thing to try. At reltol = 1e-3 a mismatched latch decided
-out of order up to 6 mV from its trip point, so the comparator bench runs at
-1e-4; the converter benches keep 1e-3, where a decision that close to a
-threshold falls inside the redundancy.
+0.8 V to 37 mV at 1.0 V. Design runs that removed the mismatch of one device
+group at a time (seeds 1 to 3) put about 25 of the 26 mV sigma on the split
+tail switches: each starts in saturation, with its drain precharged high and
+its source near ground, so its threshold error acts as a second input. The
+latch pairs add about 7 mV and the input quad about 3 mV. Switches of 12/0.3
+um and a threshold pair of 5.75 um gave 25.3 mV at 3 sigma, 7.0 and 6.5 mV
+of threshold error at ss_n40C_1v71 and ss_085C_1v71 and 0.98 ns at 1 mV in
+the worst seed (comparator bench with its 50 ohm strobe), but they add about
+0.41 pF to each strobe, which the clock generator's strobe drivers are not
+sized for. The comparator is unchanged until those drivers and a converter
+run follow; the budget stands open on the pending list. At reltol = 1e-3 a
+mismatched latch decided out of order up to 6 mV from its trip point, so the
+comparator bench runs at 1e-4; the converter benches keep 1e-3, where a
+decision that close to a threshold falls inside the redundancy.
+
+OTA mismatch drawn for one finger
+---------------------------------
+
+The OTA's finger arrays were written with m alone. The kit draws one
+threshold error for each instance and scales it by its mult parameter only,
+so every array carried the sigma of a single finger, four times too much in
+stage 1. Each array now carries mult as well. Nominal runs are unchanged
+(loop bench at tt_027C_1v80, the same phase margins to five digits). Over
+the residue bench's 8 seeds at tt_027C_1v80 the fitted stage-1 offset went
+from -8.1 to +36.6 mV down to -2.0 to +9.1 mV, and the largest residue from
+446 to 391 mV; the worst fit error is 0.045 LSB.
 
 Forced decision taken from the next conversion
 ----------------------------------------------

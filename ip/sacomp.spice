@@ -13,7 +13,7 @@ Xinn    zp     inn    vss    vss  sky130_fd_pr__nfet_01v8_lvt   w=6    l=1.25 ad
 Xthp    zp     thp    vss    vss  sky130_fd_pr__nfet_01v8_lvt   w=6.1  l=1.25 ad=1.769  as=1.769  pd=12.78 ps=12.78  $ matches xthn
 
 * split tail
-Xswn    dn     clk    zn     vss  sky130_fd_pr__nfet_01v8       w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ wide: deep triode, small offset share
+Xswn    dn     clk    zn     vss  sky130_fd_pr__nfet_01v8       w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ starts saturated: its mismatch sets most of the offset
 Xswp    dp     clk    zp     vss  sky130_fd_pr__nfet_01v8       w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matches xswn
 
 * cross-coupled pairs

@@ -55,7 +55,7 @@ same figures.
 | residue_err: fit error (residue) | <= 0.5 LSB (stretch 0.25) | 0.042 | 0.014 | 0.028 | 0.0036 |
 | fitted g / b of stage 1 (residue) | | 1.9906 / -0.0001 | 1.9926 / -0.0004 | 1.9904 / -0.0008 | 1.9898 / -0.0003 |
 | largest stage-1 residue (residue, printed only) | back end's range 500 mV | 373 mV | 374 mV | 373 mV | 373 mV |
-| residue_err_mismatch: worst of 8 seeds at tt (residue) | <= 0.5 LSB | 0.051 (seed 6); fitted stage offset -8.1 to +36.6 mV, largest residue 376 to 446 mV over the seeds | | | |
+| residue_err_mismatch: worst of 8 seeds at tt (residue; `signoff sim` of the residue bench at tt_027C_1v80 with 8 samples on 2026-12-21, OTA mismatch scaled by its fingers) | <= 0.5 LSB | 0.045 (seed 8); fitted stage offset -2.0 to +9.1 mV, largest residue 374 to 391 mV over the seeds | | | |
 | pm_stage1 (loop) | >= 60 deg | 105.8 | 107.0 | 111.1 | 100.1 |
 | pm_stage2 (loop) | >= 60 deg | 107.9 | 109.3 | 113.0 | 101.8 |
 | pm_backend (loop) | >= 60 deg | 106.9 | 108.4 | 113.9 | 100.7 |
@@ -154,7 +154,7 @@ times.
 The design review and its cases are kept in `doc/design_review.rst`, the design failures met so far
 in `doc/design_notes.rst`. The real-number model, the calibration engine RTL with its bench, reset
 test and flow, the drawn stage-1 core and the datasheet are not built yet; they, and every locked row
-they serve, stand in `signoff/pending`. So do the open budgets: the CPU time of the benches, the sub-ADC threshold error (11 mV against 10), the comparator offset under mismatch (77.9 mV 3 sigma against 45) and the stage-1 offset under mismatch (up to 36.6 mV, where the model sweep of review R1 assumes 5 mV).
+they serve, stand in `signoff/pending`. So do the open budgets: the CPU time of the benches, the sub-ADC threshold error (11 mV against 10), the comparator offset under mismatch (77.9 mV 3 sigma against 45) and the stage-1 offset under mismatch (up to 9.1 mV over 8 seeds, where the model sweep of review R1 assumes 5 mV).
 
 ## 6 Tools
 
