@@ -1,6 +1,5 @@
 * loop.sp    Differential and common-mode loop gains of the three stage sizes
 
-.param vdd=1.8
 .param va=1 ia=0 phn=180
 
 * The sub-ADC loads sit in reset, where some of their inner nodes are held only

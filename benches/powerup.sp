@@ -1,6 +1,5 @@
 * powerup.sp    Whole converter from a 1 us supply ramp, no initial conditions
 
-.param vdd=1.8
 .options klu method=trap reltol=1e-3
 
 .include ../ip/bias.spice

@@ -1,6 +1,5 @@
 * residue.sp    Stage-1 residue over +/-0.875 of full scale, 64 levels
 
-.param vdd=1.8
 .options klu method=trap reltol=1e-3
 .include stage1_fixture.spice
 

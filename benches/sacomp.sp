@@ -1,6 +1,5 @@
 * sacomp.sp    Sub-ADC trip points, decision time and forced decisions
 
-.param vdd=1.8
 .options klu method=trap reltol=1e-3
 .include ../ip/sacomp.spice
 .include ../ip/subadc.spice

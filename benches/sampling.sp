@@ -1,6 +1,5 @@
 * sampling.sp    Stage-1 front end: charge held at a 9.6875 MHz, -1 dBFS input
 
-.param vdd=1.8
 .param amp=0.222815 fin=9.6875meg
 .options klu method=trap reltol=1e-3
 .include stage1_fixture.spice

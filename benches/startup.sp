@@ -1,6 +1,5 @@
 * startup.sp    Supply ramp on bias, clocks, stage 1 and its stage-2 load
 
-.param vdd=1.8
 .options klu method=trap reltol=1e-3
 
 .include ../ip/bias.spice

@@ -1,6 +1,5 @@
 * stress.sp    Thin-oxide voltages of stage 1 and the clocks at a full-scale input
 
-.param vdd=1.8
 .param amp=0.25 fin=9.6875meg
 .options klu method=gear reltol=1e-3
 
