@@ -23,6 +23,11 @@ ROOT     = Path(__file__).resolve().parents[1]
 SLOTS    = ROOT / "build" / "adc_slots"
 DECK_MEMORY = 1.9e9               # bytes that one whole-converter ngspice holds
 KEPT_MEMORY = 6e9                 # bytes left to the benches beside it
+
+# Newton iterations a clock cycle against tt_027C_1v80, from the sine decks
+# of the CI run of commit cfee568 (ff 2.0, ss_n40C_1v71 1.12, ss_085C_1v71
+# 0.96), so that the slot pool can start the longest decks first.
+PROCESS_WEIGHT = {"ff": 2.0, "ss": 1.1, "tt": 1.0}
 PARENTS  = ["ip/stage1.spice", "ip/stage2.spice", "ip/stageb.spice", "ip/stageb_unforced.spice",
             "ip/adc_top.spice"]
 SETTLE   = plan.Deck("settle", {}, 0, range(0))
@@ -198,40 +203,99 @@ def slot_count():
     return max(1, min(os.cpu_count() or 1, int((total - KEPT_MEMORY) // DECK_MEMORY)))
 
 
-def take_slot():
-    """A lock held while one deck runs; None while every slot is taken.
+def deck_cost(deck):
+    """Expected CPU of a deck, in clock cycles at tt_027C_1v80."""
+    weight = PROCESS_WEIGHT.get(os.environ.get("SIGNOFF_PROCESS", "tt"), 1.0)
+    return weight * deck.stop() / plan.PERIOD
 
-    Each whole-converter deck holds about 1.5 GB, so the corners that signoff
-    runs side by side share one pool of slots under build/.
+
+def may_start(cost, free, waiting):
+    """Longest deck first over every corner: a deck starts only while the free
+    slots outnumber the decks elsewhere, started or not yet written, that are
+    expected to take longer."""
+    return free > sum(1 for other in waiting if other > cost)
+
+
+class SlotPool:
+    """One deck a slot, over every corner that signoff runs side by side.
+
+    Each whole-converter ngspice holds about 1.8 GB, so the decks of all the
+    corners share the slots under build/. Each bench lists the costs of its
+    decks not yet started, and a deck waits while a longer one elsewhere
+    would find no slot: the fast corner settles last, and first come first
+    served left its decks waiting behind the other corners' for 15 minutes.
     """
-    SLOTS.mkdir(parents=True, exist_ok=True)
-    for number in range(slot_count()):
-        handle = open(SLOTS / f"slot{number}", "w")
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            return handle
-        except BlockingIOError:
+
+    def __init__(self, costs=()):
+        SLOTS.mkdir(parents=True, exist_ok=True)
+        self.entry = SLOTS / f"waiting-{os.getpid()}"
+        self.costs = list(costs)
+        self.publish()
+
+    def publish(self):
+        partial = self.entry.with_name(self.entry.name + ".new")
+        partial.write_text("".join(f"{cost:.3f}\n" for cost in self.costs))
+        partial.replace(self.entry)
+
+    def close(self):
+        self.entry.unlink(missing_ok=True)
+
+    def waiting_elsewhere(self):
+        costs = []
+        for entry in SLOTS.glob("waiting-*"):
+            pid = entry.name.split("-", 1)[1]
+            if entry == self.entry or not pid.isdigit() or not Path(f"/proc/{pid}").exists():
+                continue
+            try:
+                costs += [float(line) for line in entry.read_text().split()]
+            except (OSError, ValueError):
+                continue
+        return costs
+
+    def take(self, cost=None):
+        """A lock held while one deck runs, or None; a deck without a cost
+        (guess and settle, which every other deck of the corner waits for)
+        takes any free slot."""
+        handles = []
+        for number in range(slot_count()):
+            handle = open(SLOTS / f"slot{number}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                handles.append(handle)
+            except BlockingIOError:
+                handle.close()
+        if handles and (cost is None or may_start(cost, len(handles), self.waiting_elsewhere())):
+            slot = handles.pop(0)
+        else:
+            slot = None
+        for handle in handles:
             handle.close()
-    return None
+        if slot is not None and cost is not None:
+            self.costs.remove(cost)
+            self.publish()
+        return slot
 
 
-def run_decks(folders):
+def run_decks(pool, folders, costs=None):
     """Run ngspice in each folder side by side as slots allow; fail if any deck fails."""
-    waiting, running, failed = list(folders), [], []
+    waiting = list(zip(folders, costs or [None] * len(folders)))
+    running, failed = [], []
 
     def stop(signum, frame):
         for _, process, _ in running:
             if process.poll() is None:
                 process.kill()
+        pool.close()
         raise SystemExit(f"adc bench stopped by signal {signum}")
 
     signal.signal(signal.SIGTERM, stop)
     while waiting or running:
         while waiting:
-            slot = take_slot()
+            folder, cost = waiting[0]
+            slot = pool.take(cost)
             if slot is None:
                 break
-            folder = waiting.pop(0)
+            waiting.pop(0)
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
                                        stdout=open(folder / "deck.log", "w"), stderr=subprocess.STDOUT)
             running.append((folder, process, slot))
@@ -264,24 +328,34 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
+    # calibration and sine decks, longest first, listed in the pool from the start
+    decks = sorted(plan.decks(), key=lambda deck: -deck.stop())
+    costs = [deck_cost(deck) for deck in decks]
+    pool = SlotPool(costs)
+    try:
+        run(folder, header, netlist, pool, decks, costs)
+    finally:
+        pool.close()
+
+
+def run(folder, header, netlist, pool, decks, costs):
     # free operating point as the first guess, then settle from the OTA start
     # points and take every node's voltage
     guess = write_deck(folder, GUESS.name, deck_text(GUESS, header, netlist, 0.0, guess_analysis()))
-    run_decks([guess])
+    run_decks(pool, [guess])
     settle = write_deck(folder, SETTLE.name, deck_text(SETTLE, header, netlist, 0.0, settle_analysis()))
     voltages = read_snapshot(guess / "operating_point.raw")
     write_snapshot({name: value for name, value in voltages.items() if name not in OTA_START},
                    settle / "guess.spice", ".nodeset", "the free operating point")
-    run_decks([settle])
+    run_decks(pool, [settle])
     write_snapshot(read_snapshot(settle / "snapshot.raw"), folder / "snapshot.spice")
     sample_delay = log_value(settle, "sample_fall") - (plan.SETTLE_CYCLES - 1) * plan.PERIOD
 
-    # calibration and sine decks side by side from the snapshot, longest first
-    decks = sorted(plan.decks(), key=lambda deck: -deck.stop())
+    # calibration and sine decks side by side from the snapshot
     folders = [write_deck(folder, deck.name, deck_text(deck, header, netlist, plan.SNAPSHOT,
                                                        deck_analysis(deck), sample_delay))
                for deck in decks]
-    run_decks(folders)
+    run_decks(pool, folders, costs)
 
     power = [log_value(folder / deck.name, "power_w") * len(deck.samples) for deck in decks if deck.samples]
     figures = analyse_run(folder, float(os.environ.get("SIGNOFF_VDD", "1.8")))

@@ -86,5 +86,55 @@ class Decks(unittest.TestCase):
                 adc_run.log_value(folder, "sample_fall")
 
 
+class SlotOrder(unittest.TestCase):
+
+    def test_longer_deck_elsewhere_keeps_its_slot(self):
+        self.assertFalse(adc_run.may_start(40.0, 1, [80.0]))
+        self.assertTrue(adc_run.may_start(80.0, 1, [40.0]))
+        self.assertTrue(adc_run.may_start(40.0, 2, [80.0]))
+        self.assertTrue(adc_run.may_start(40.0, 1, [40.0, 20.0]))
+        self.assertFalse(adc_run.may_start(40.0, 0, []))
+
+    def test_pool_reads_other_benches_and_skips_dead_or_garbled(self):
+        with tempfile.TemporaryDirectory() as folder:
+            saved = adc_run.SLOTS
+            adc_run.SLOTS = Path(folder)
+            try:
+                other = subprocess.Popen(["sleep", "30"])
+                try:
+                    (Path(folder) / f"waiting-{other.pid}").write_text("83.2\n55.0\n")
+                    (Path(folder) / "waiting-999999999").write_text("90.0\n")
+                    (Path(folder) / "waiting-1x").write_text("90.0\n")
+                    pool = adc_run.SlotPool([42.0, 33.0])
+                    self.assertEqual(sorted(pool.waiting_elsewhere()), [55.0, 83.2])
+                    self.assertEqual((Path(folder) / f"waiting-{adc_run.os.getpid()}").read_text(),
+                                     "42.000\n33.000\n")
+                    (Path(folder) / f"waiting-{other.pid}").write_text("83.2\nnot a cost\n")
+                    self.assertEqual(pool.waiting_elsewhere(), [])
+                    pool.close()
+                    self.assertFalse(pool.entry.exists())
+                finally:
+                    other.kill()
+                    other.wait()
+            finally:
+                adc_run.SLOTS = saved
+
+    def test_fast_corner_decks_cost_more(self):
+        deck = plan.decks()[0]
+        saved = adc_run.os.environ.get("SIGNOFF_PROCESS")
+        try:
+            adc_run.os.environ["SIGNOFF_PROCESS"] = "tt"
+            typical = adc_run.deck_cost(deck)
+            adc_run.os.environ["SIGNOFF_PROCESS"] = "ff"
+            fast = adc_run.deck_cost(deck)
+        finally:
+            if saved is None:
+                adc_run.os.environ.pop("SIGNOFF_PROCESS", None)
+            else:
+                adc_run.os.environ["SIGNOFF_PROCESS"] = saved
+        self.assertAlmostEqual(typical, deck.stop() / plan.PERIOD)
+        self.assertAlmostEqual(fast / typical, 2.0)
+
+
 if __name__ == "__main__":
     unittest.main()
