@@ -442,3 +442,20 @@ Eleven decks on eight cores also left under 2 GB of memory free. The decks now
 take at most one slot a core (eight) and the configuration runs ten benches at
 once, so the short benches run beside the decks in the memory the ninth to
 eleventh decks held.
+
+Fast corner's decks started last
+--------------------------------
+
+In the CI run of commit cfee568 the converter took 74 minutes at ff_n40C_1v89
+against 39 to 61 at the other corners, and the planted fault's residue reruns
+added 14 minutes after every bench had finished. The fast corner settles
+last (13 minutes against 7), so the other corners' twelve decks had taken the
+eight slots by the time its four were written, and they waited until 20:11 to
+start. Its decks cost twice the Newton iterations a cycle of the typical
+corner's, so they set the end of the run. The slot pool now starts the longest
+deck first over every corner: each adc bench lists the expected cost of its
+decks (cycles times the corner's iterations a cycle against tt_027C_1v80) from
+the moment it starts, and a deck waits while a longer one elsewhere would
+find no slot. The thin-oxide fault moved to the stage-1 core's configuration,
+which runs its four corners at once, so its reruns overlap the converter's
+decks instead of following them.
