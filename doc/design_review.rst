@@ -25,9 +25,11 @@ CI run. Each status names the run it comes from.
        steps. The adc bench records all eight pairs for stages 1 and 2
        (``benches/adc_sequence.py``); ``model/engine.py`` builds BDIST that
        way.
-     - Engine tests on synthetic stages with a 1 mV stage offset pass
-       (``tests/test_engine.py``). The offset and noise sweeps of the model
-       are not built yet and stand in ``signoff/pending``.
+     - Engine tests on synthetic stages with a 2 mV stage offset, and with
+       -12 and +12 mV, which cover the -11.0 to +11.6 mV that the residue
+       bench fits over its eight seeds, pass (``tests/test_engine.py``). The
+       offset and noise sweeps of the model are not built yet and stand in
+       ``signoff/pending``.
    * - R2
      - Calibration decisions left to comparators that see the input pins
        put Vod beyond the back end's range and flip unit steps.

@@ -31,8 +31,9 @@ def residue(vid, decision, g, b, offset):
 class SyntheticPipeline:
     """Eleven stages and a 2-bit flash with offset comparators."""
 
-    def __init__(self, seed=5):
+    def __init__(self, seed=5, offset=OFFSET):
         rng = np.random.default_rng(seed)
+        self.offset = offset
         self.gain  = np.array([G_FRONT] * 2 + [G_BACK] * 9)
         self.cubic = np.array([B_FRONT] * 2 + [0.0] * 9)
         self.high  = 0.25 + rng.uniform(-0.08, 0.08, 11)
@@ -49,7 +50,7 @@ class SyntheticPipeline:
                 decisions[:, k] = forced
             else:
                 decisions[:, k] = (v > self.high[k]).astype(int) + (v > self.low[k]) - 1
-            v = residue(v, decisions[:, k], self.gain[k], self.cubic[k], OFFSET)
+            v = residue(v, decisions[:, k], self.gain[k], self.cubic[k], self.offset)
             if k == stage - 1:
                 first = v
         return decisions, (v[:, None] > self.flash).sum(axis=1), first
@@ -120,6 +121,18 @@ class Bootstrap(unittest.TestCase):
                                               ("be1", found.be1, B_FRONT, 1e-2)):
             with self.subTest(name=name):
                 self.assertAlmostEqual(value, truth, delta=tolerance)
+
+    def test_stage_offset_of_the_mismatch_seeds(self):
+        # The residue bench's eight seeds put the stage-1 offset at -11.0 to +11.6 mV
+        for offset in (-0.012, 0.012):
+            records, _ = SyntheticPipeline(offset=offset).calibration_records(repeats=4)
+            found = engine.solve(records)
+            for name, value, truth, tolerance in (("ge2", found.ge2, G_FRONT, 2e-3),
+                                                  ("ge1", found.ge1, G_FRONT, 2e-3),
+                                                  ("be2", found.be2, B_FRONT, 1e-2),
+                                                  ("be1", found.be1, B_FRONT, 1e-2)):
+                with self.subTest(offset=offset, name=name):
+                    self.assertAlmostEqual(value, truth, delta=tolerance)
 
     def test_calibrated_sine_reaches_ten_bits(self):
         phase = 2 * np.pi * SINE_BIN * np.arange(LENGTH) / LENGTH
