@@ -68,14 +68,14 @@ cw1n o1n 0 20f
 * stage of the converter sees. Each net carries the converter's trunk estimate
 * and the stages not in this deck, lumped from the effective charge per rising
 * edge of the whole converter less that of this deck.
-cl_p1    p1    0  590f
+cl_p1    p1    0  645f
 cl_p1b   p1b   0  120f
-cl_p1e   p1e   0  280f
-cl_p2    p2    0  420f
+cl_p1e   p1e   0  295f
+cl_p2    p2    0  605f
 cl_p2b   p2b   0  70f
-cl_p2e   p2e   0  250f
-cl_so    so    0  350f
-cl_se    se    0  350f
+cl_p2e   p2e   0  260f
+cl_so    so    0  300f
+cl_se    se    0  300f
 
 *------------------------------------------------------------------------------
 * Stage 2 as the load
