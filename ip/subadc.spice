@@ -103,7 +103,7 @@ Xsgp2   stlb   fsb    vdd    vdd  sky130_fd_pr__pfet_01v8       w=1.5  l=0.15 ad
 * decision rails
 *------------------------------------------------------------------------------
 * Each rail is its comparator output or, in a forced conversion, the strobe
-* with the held code: AOI21, active low.
+* with the held code: AOI21, active low, then an inverter for the selects.
 * The strobe device sits at the foot of the forced stack, and its drain is
 * tied to vss while the rail is not forced, as is the stack node of the forced
 * enable. With the strobe device on top, its source floated at vss after a
@@ -130,6 +130,8 @@ Xhpnd   hpgb   hp     vss    vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad
 Xhpp1   hpm3   st     vdd    vdd  sky130_fd_pr__pfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 Xhpp2   hpm3   hpf    vdd    vdd  sky130_fd_pr__pfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 Xhppd   hpgb   hp     hpm3   vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+Xhpip   hpg    hpgb   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ drives two select inputs
+Xhpin   hpg    hpgb   vss    vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ drives two select inputs
 
 * hn rail
 Xhnfn1  hnfb   fs     hnfm   vss  sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ forced enable, static in a conversion
@@ -148,6 +150,8 @@ Xhnnd   hngb   hn     vss    vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad
 Xhnp1   hnm3   st     vdd    vdd  sky130_fd_pr__pfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 Xhnp2   hnm3   hnf    vdd    vdd  sky130_fd_pr__pfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 Xhnpd   hngb   hn     hnm3   vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+Xhnip   hng    hngb   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ drives two select inputs
+Xhnin   hng    hngb   vss    vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ drives two select inputs
 
 * lp rail
 Xlpfn1  lpfb   fs     lpfm   vss  sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ forced enable, static in a conversion
@@ -166,6 +170,8 @@ Xlpnd   lpgb   lp     vss    vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad
 Xlpp1   lpm3   st     vdd    vdd  sky130_fd_pr__pfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 Xlpp2   lpm3   lpf    vdd    vdd  sky130_fd_pr__pfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 Xlppd   lpgb   lp     lpm3   vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+Xlpip   lpg    lpgb   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ drives two select inputs
+Xlpin   lpg    lpgb   vss    vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ drives two select inputs
 
 * ln rail
 Xlnfn1  lnfb   fs     lnfm   vss  sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ forced enable, static in a conversion
@@ -184,12 +190,14 @@ Xlnnd   lngb   ln     vss    vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad
 Xlnp1   lnm3   st     vdd    vdd  sky130_fd_pr__pfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 Xlnp2   lnm3   lnf    vdd    vdd  sky130_fd_pr__pfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 Xlnpd   lngb   ln     lnm3   vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+Xlnip   lng    lngb   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ drives two select inputs
+Xlnin   lng    lngb   vss    vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ drives two select inputs
 
 *------------------------------------------------------------------------------
 * ladder, comparators, hold latches and DASC selects
 *------------------------------------------------------------------------------
 
 Xslice  vinp   vinn   vrefp  vrefn  stlb   pa     hp     hn     lp     ln     hpgb   hngb   lpgb   lngb
-+       dh     dl     dup    ddn    dz     vdd    vss    subadc_slice
++       hpg    hng    lpg    lng    dh     dl     dup    ddn    dz     vdd    vss    subadc_slice
 
 .ends subadc

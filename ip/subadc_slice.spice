@@ -2,7 +2,8 @@
 * subadc_slice.spice    Ladder, comparators, hold latches and DASC selects
 *------------------------------------------------------------------------------
 
-.subckt subadc_slice vinp vinn vrefp vrefn stlb pa hp hn lp ln hpgb hngb lpgb lngb dh dl dup ddn dz vdd vss
+.subckt subadc_slice vinp vinn vrefp vrefn stlb pa hp hn lp ln hpgb hngb lpgb lngb hpg hng lpg lng
++ dh dl dup ddn dz vdd vss
 
 *------------------------------------------------------------------------------
 * threshold ladder
@@ -37,21 +38,6 @@ Xsln    stl    stlb   vss    vss  sky130_fd_pr__nfet_01v8       w=2    l=0.15 ad
 
 Xcmph   vinp   vinn   taphi  taplo  rt3    stl    hp     hn     vdd    vss    sacomp
 Xcmpl   vinp   vinn   taplo  taphi  rt3    stl    lp     ln     vdd    vss    sacomp
-
-*------------------------------------------------------------------------------
-* rail drivers
-*------------------------------------------------------------------------------
-* Each parent builds its four active-low rails; these inverters drive the
-* latches and the selects.
-
-Xhpip   hpg    hpgb   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ drives two select inputs
-Xhpin   hpg    hpgb   vss    vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ drives two select inputs
-Xhnip   hng    hngb   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ drives two select inputs
-Xhnin   hng    hngb   vss    vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ drives two select inputs
-Xlpip   lpg    lpgb   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ drives two select inputs
-Xlpin   lpg    lpgb   vss    vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ drives two select inputs
-Xlnip   lng    lngb   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ drives two select inputs
-Xlnin   lng    lngb   vss    vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ drives two select inputs
 
 *------------------------------------------------------------------------------
 * hold latches
