@@ -92,10 +92,14 @@ Xstbn   stb    st     vss    vss  sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad
 * A forced conversion leaves both comparators in reset, so their outputs stay
 * low and only the forced rails below can move. While forcing, sgm is tied to
 * vss whenever st is low. Left floating there, it was pushed to -0.21 V by the
-* strobe's fall and took 2.1 V across xsgn1 at the next rise.
+* strobe's fall and took 2.1 V across xsgn1 at the next rise. The tie's
+* clocked device sits below a device on fs: on sgm itself, its gate charge
+* moved the comparators' strobe enough to shift the decision time at 1 mV by
+* 8 to 12 ps.
 Xsgn1   stlb   st     sgm    vss  sky130_fd_pr__nfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ series pair
 Xsgn2   sgm    fsb    vss    vss  sky130_fd_pr__nfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ series pair
-Xsgnh   sgm    stb    vss    vss  sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds sgm while st is low
+Xsgnh1  sgm    fs     sgh    vss  sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds sgm while forcing and st is low
+Xsgnh2  sgh    stb    vss    vss  sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ clocked device at the foot, away from sgm
 Xsgp1   stlb   st     vdd    vdd  sky130_fd_pr__pfet_01v8       w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
 Xsgp2   stlb   fsb    vdd    vdd  sky130_fd_pr__pfet_01v8       w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
 
