@@ -14,6 +14,7 @@
 .include ../ip/mdac2_core.spice
 .include ../ip/mdacb_core.spice
 .include ../ip/sacomp.spice
+.include ../ip/subadc_slice.spice
 .include ../ip/subadc.spice
 
 *------------------------------------------------------------------------------

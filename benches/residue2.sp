@@ -9,6 +9,7 @@
 .include ../ip/mdac2_core.spice
 .include ../ip/mdacb_core.spice
 .include ../ip/sacomp.spice
+.include ../ip/subadc_slice.spice
 .include ../ip/subadc.spice
 .include ../ip/stageb.spice
 

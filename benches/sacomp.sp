@@ -2,6 +2,7 @@
 
 .options klu method=trap reltol=1e-3
 .include ../ip/sacomp.spice
+.include ../ip/subadc_slice.spice
 .include ../ip/subadc.spice
 
 *------------------------------------------------------------------------------

@@ -8,6 +8,7 @@
 .include ../ip/mdac1_core.spice
 .include ../ip/mdac2_core.spice
 .include ../ip/sacomp.spice
+.include ../ip/subadc_slice.spice
 .include ../ip/subadc.spice
 
 *------------------------------------------------------------------------------
