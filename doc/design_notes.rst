@@ -459,3 +459,57 @@ the moment it starts, and a deck waits while a longer one elsewhere would
 find no slot. The thin-oxide fault moved to the stage-1 core's configuration,
 which runs its four corners at once, so its reruns overlap the converter's
 decks instead of following them.
+
+Sub-ADC cells repeated line for line
+------------------------------------
+
+The unforced sub-ADC of stages 4 to 11 repeated the ladder, tap decoupling,
+comparators, hold latches and DASC selects of the forced one, and the hold
+latches' tie-downs had to be copied by hand. The shared part is now one cell,
+``subadc_slice``, which both sub-ADCs instantiate; each keeps its own rails
+and strobe path. Flattened, the converter is the same before and after (3473
+elements on 1414 nets, equal in nets, models and parameters once the slice's
+instance name is taken out of the paths), and the stress bench gave the same
+2.0022 V at ff_n40C_1v89.
+
+Forcing logic lifted past the supply
+------------------------------------
+
+With the stress deck's clock loads renewed for the converter with stages 4 to
+11 unforced (p2 44 % heavier, so and se 14 % lighter), the bench gave 2.014 V
+at ff_n40C_1v89, all of it in the forcing logic of stage 2's sub-ADC. The
+operating point leaves the forcing latches set and the first conversions clear
+them, as every change of FRC or FRCD does in calibration. The feedback node of
+each latch carried only two minimum drains, and when its inverter's input rose
+in 30 ps the gate-drain charge lifted it 0.11 V over the supply. Removing a
+feedback device made it worse and wider inverters helped little, because the
+coupling grows with the drive. Each storage and feedback node of the forcing
+latches, each forced enable and its NAND output now carry an 8 fF MIM
+capacitor, and the enable inverters are 1.68/0.84 um. A replay deck of stage
+2's sub-ADC with FRC and FRCD stepped also found the gated strobe's stack node
+floating while forcing, pushed to -0.21 V by the strobe's fall; it is tied to
+ground while the strobe is low through an nfet on fs with the clocked nfet
+below it. A clocked tie on the node itself had moved the decision at 1 mV by
+8 ps at ss_n40C_1v71. The row now gives 1.976 V at ff_n40C_1v89 on the
+stage-1 core and 1.971 V in the sub-ADC, where what remains is on the decision
+path (the rails' Miller bump and the comparator's latch nodes). The sacomp
+bench keeps its trip points, with the decision at 1 mV at 1.022 ns at
+ss_n40C_1v71 (1.019 ns before) and 0.627 ns at ff_n40C_1v89 (0.636 ns).
+
+Newton failures at the fast corner
+----------------------------------
+
+Copies of the sine0 deck of the CI run of commit cfee568, cut to 0.3 us from
+the settle snapshot, took 9913 Newton iterations at ff_n40C_1v89 and 5502 at
+tt_027C_1v80 for about the same number of time points (1169 and 1127), so the
+fast corner spends its extra time in failed points: about 45 failures against
+7, each cutting the step by eight and costing about 110 iterations. A failure
+comes where a node switches in 7 to 70 ps after the step has grown to 50 to
+120 ps: the strobe buffers of the even sub-ADCs and of the flash as se rises,
+the SC-CMFB nodes of the stages that start amplifying as p1 rises, and the
+rail gates and hold latches of the sub-ADCs about 0.5 ns after their strobe
+falls. The clock generator is not the cause: with its outputs replaced by
+behavioural sources of the same delays and edges the deck took 10051
+iterations, and with edges 1.5 times slower 10442, so it is unchanged (the
+earlier diagnostic with pulse sources is not reproduced on today's circuit;
+pulse corners are breakpoints, and that deck took 11313).
