@@ -46,7 +46,8 @@ The table below lists the cells in `ip/`.
 | mdac1_core, mdac2_core, mdacb_core | flip-around MDAC of eight unit pairs, with its OTA and SC-CMFB; mdac1_core is drawn |
 | ota_weak, ota_tc | telescopic OTA with a clocked current-source tail: weak (stages 1 and 2) and strong (back end) |
 | boot1 | bootstrapped input switch of stage 1, two-step turn-on |
-| subadc, subadc_unforced | 1.5-bit sub-ADC: ladder, two StrongARM comparators, DASC selects; subadc (stages 1 to 3) forces after the comparators, subadc_unforced (stages 4 to 11) has no forcing |
+| subadc, subadc_unforced | 1.5-bit sub-ADC around subadc_slice, with its rails: subadc (stages 1 to 3) forces after the comparators, subadc_unforced (stages 4 to 11) has no forcing |
+| subadc_slice | the part that both sub-ADCs share: ladder, two StrongARM comparators, hold latches and DASC selects |
 | sacomp | StrongARM comparator with a threshold pair on the ladder, untrimmed |
 | flash2 | 2-bit flash after stage 11 |
 | caldac, caldacb | calibration decoders of stages 1 and 2, and of stage 3 |
