@@ -120,15 +120,17 @@ cwbn obn 0 10f
 .control
 set units=degrees
 
-* bias branch currents against the current in the input diode, one bias cell
+* bias branch currents against the input diode's, scaled by each set's mirror
 op
 let iin = @m.xbiasa.xn0.msky130_fd_pr__nfet_01v8[id]
+let win = @m.xbiasa.xn0.msky130_fd_pr__nfet_01v8[w] * @m.xbiasa.xn0.msky130_fd_pr__nfet_01v8[m]
 let ierr_max_pct = 0
 foreach set 1 2 b
-  let ierr_{$set}_vbp_pct  = 100 * (@m.xbiasa.xs{$set}.xn1.msky130_fd_pr__nfet_01v8[id] / iin - 1)
-  let ierr_{$set}_vbpc_pct = 100 * (@m.xbiasa.xs{$set}.xn3.msky130_fd_pr__nfet_01v8[id] / iin - 1)
-  let ierr_{$set}_vbn_pct  = 100 * (@m.xbiasa.xs{$set}.xp2a.msky130_fd_pr__pfet_01v8[id] / iin - 1)
-  let ierr_{$set}_vicm_pct = 100 * (@m.xbiasa.xs{$set}.xp4a.msky130_fd_pr__pfet_01v8[id] / iin - 1)
+  let iset = iin * @m.xbiasa.xs{$set}.xn1.msky130_fd_pr__nfet_01v8[w] * @m.xbiasa.xs{$set}.xn1.msky130_fd_pr__nfet_01v8[m] / win
+  let ierr_{$set}_vbp_pct  = 100 * (@m.xbiasa.xs{$set}.xn1.msky130_fd_pr__nfet_01v8[id] / iset - 1)
+  let ierr_{$set}_vbpc_pct = 100 * (@m.xbiasa.xs{$set}.xn3.msky130_fd_pr__nfet_01v8[id] / iset - 1)
+  let ierr_{$set}_vbn_pct  = 100 * (@m.xbiasa.xs{$set}.xp2a.msky130_fd_pr__pfet_01v8[id] / iset - 1)
+  let ierr_{$set}_vicm_pct = 100 * (@m.xbiasa.xs{$set}.xp4a.msky130_fd_pr__pfet_01v8[id] / iset - 1)
   print ierr_{$set}_vbp_pct ierr_{$set}_vbpc_pct ierr_{$set}_vbn_pct ierr_{$set}_vicm_pct
   let ierr_max_pct = max(ierr_max_pct, max(max(abs(ierr_{$set}_vbp_pct), abs(ierr_{$set}_vbpc_pct)), max(abs(ierr_{$set}_vbn_pct), abs(ierr_{$set}_vicm_pct))))
 end
