@@ -513,3 +513,19 @@ behavioural sources of the same delays and edges the deck took 10051
 iterations, and with edges 1.5 times slower 10442, so it is unchanged (the
 earlier diagnostic with pulse sources is not reproduced on today's circuit;
 pulse corners are breakpoints, and that deck took 11313).
+
+Stage-2 b short of the calibration's sizing
+-------------------------------------------
+
+``make residue2`` gave b2 of -0.0049 at ff_n40C_1v89, 2 % short of the
+\|B\| >= 0.005 for which the calibration records are sized. A stage-2 bias set
+at 17 uA a finger made it smaller (-0.0045 at ff_n40C_1v89), because the
+weaker pair's higher output resistance raises the loop gain; at 24 uA, from a
+mirror 4.8 um wide against the 4 um input diode, it reached -0.0060, but that
+mirror, of another width than the diode, read 3.7 % high and the set's branches
+up to 7.0 % off their target at ff_n40C_1v89. The input diode and every set's
+nmos mirrors are now built of 0.8 um units (five for 20 uA, six for stage 2's
+24 uA), the loop bench scales each set's branch error by its unit count, and
+the branches stay within 3.0 % at ff_n40C_1v89. ``make residue2`` now gives b2
+of -0.0057 to -0.0187 over the corners with the fit error at 0.027 to 0.064
+LSB, and the loop keeps 99 deg at ff_n40C_1v89.
