@@ -529,3 +529,11 @@ nmos mirrors are now built of 0.8 um units (five for 20 uA, six for stage 2's
 the branches stay within 3.0 % at ff_n40C_1v89. ``make residue2`` now gives b2
 of -0.0057 to -0.0187 over the corners with the fit error at 0.027 to 0.064
 LSB, and the loop keeps 99 deg at ff_n40C_1v89.
+
+The sub-ADC's rail gates were the only failures that a small change removed
+without moving a bit: 10 fF of MIM on each rail and its inverse in both
+sub-ADCs cut the iterations of the short deck by 16.9 % at ff_n40C_1v89 (9880
+to 8209) and by 0.6 % at tt_027C_1v80, with every sampled decision the same,
+but only 10 % of the CPU (228 to 205 s). It also moved the decision at 1 mV
+from 1.02 to 1.16 ns at ss_n40C_1v71 and took 1.2 mV from the stress row's
+margin at ff_n40C_1v89, for about two minutes of CI, so it was not kept.
