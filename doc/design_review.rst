@@ -195,7 +195,13 @@ yet, and stand in ``signoff/pending``. P1 merged with L13 and L14.
      - Input phase offset of pi/128 (64 distinct levels); unrounded SNDR and
        SFDR printed; converged reference run; calibration records against
        inputs beyond full scale.
-     - ``make adc-reference`` (``doc/adc_reference.txt``): phase offset, 64 levels and unrounded figures in every CI run; ``make adc-reference`` was not run yet and stands in ``signoff/pending``, so the deck's difference from a converged deck is not stated yet.
+     - ``make adc-reference`` (``doc/adc_reference.txt``, ss_n40C_1v71): the
+       CI deck lies 0.047 LSB rms (0.13 LSB at most) from the converged deck
+       sample by sample, and its records put 0.002 of uncertainty on Be;
+       SNDR 60.23 against 60.34 dB. Be1 lies within that of the residue fit;
+       Be2 lies 0.005 from the stage-2 fit, a step of the back end's
+       quantisation of single records, which stands in ``signoff/pending``.
+       Phase offset, 64 levels and unrounded figures in every CI run.
    * - L9
      - The spectrum accepted a wrong signal bin and a non-coherent tone.
      - medium
@@ -217,7 +223,7 @@ yet, and stand in ``signoff/pending``. P1 merged with L13 and L14.
      - ota_weak: loop gain 30 to 39 dB, nmos cascode gate from a replica on
        VREFN.
      - residue prints g and b of stage 1 at every corner, ``make
-       residue2`` stage 2's over its full swing: stage 1 g 1.935 to 1.976 and b -0.0097 to -0.0177 at the four corners (extracted, final CI run); stage 2 b2 -0.0049 to -0.0150 (``doc/residue2.txt``), under 0.005 by 2 % at ff_n40C_1v89, which stands in ``signoff/pending``; uncalibrated and calibrated SNDR side by side in the README.
+       residue2`` stage 2's over its full swing: stage 1 g 1.935 to 1.976 and b -0.0097 to -0.0177 at the four corners (extracted, final CI run); stage 2 b2 -0.0057 to -0.0187 (``doc/residue2.txt``) with its bias set at 24 uA a finger; uncalibrated and calibrated SNDR side by side in the README.
    * - L15
      - A forced decision was beaten by an input beyond full scale (the
        forcing moved the threshold pins).
