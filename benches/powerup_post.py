@@ -28,18 +28,27 @@ def amplified_times(stage, stop):
 
 
 def codes(waves, vdd, stop):
-    """Raw codes (ideal gains of 2) of every conversion that ends inside the run."""
+    """Raw codes (ideal gains of 2) of every conversion that ends inside the run.
+
+    While the supply ramps, the bits sit between the logic levels of the final
+    supply; such a conversion has no code and counts as not yet settled.
+    """
     cycles, values = [], []
     for cycle in range(1, int(stop / plan.PERIOD)):
         times = plan.read_times(1, cycle)
         if times[plan.STAGES + 1] > stop - plan.PERIOD:
             break
-        decisions = [int(read_bits(waves.at(f"v(dh{k})", times[k]), vdd)[0])
-                     + int(read_bits(waves.at(f"v(dl{k})", times[k]), vdd)[0]) - 1
-                     for k in range(1, plan.STAGES + 1)]
-        flash = sum(int(read_bits(waves.at(f"v(f{bit})", times[plan.STAGES + 1]), vdd)[0]) for bit in (2, 1, 0))
+        try:
+            decisions = [int(read_bits(waves.at(f"v(dh{k})", times[k]), vdd)[0])
+                         + int(read_bits(waves.at(f"v(dl{k})", times[k]), vdd)[0]) - 1
+                         for k in range(1, plan.STAGES + 1)]
+            flash = sum(int(read_bits(waves.at(f"v(f{bit})", times[plan.STAGES + 1]), vdd)[0])
+                        for bit in (2, 1, 0))
+            value = float(output_code(reconstruct([decisions], [flash], ideal_calibration(2.0)))[0])
+        except ValueError:
+            value = np.inf
         cycles.append(cycle)
-        values.append(output_code(reconstruct([decisions], [flash], ideal_calibration(2.0)))[0])
+        values.append(value)
     return np.array(cycles), np.array(values)
 
 
@@ -64,6 +73,8 @@ def main():
     cycles, values = codes(waves, vdd, stop)
     if cycles.size < 2 * FINAL_PERIODS:
         raise WaveError("too few conversions end inside the run")
+    if not np.isfinite(values[-FINAL_PERIODS:]).all():
+        raise WaveError("a bit is between logic levels at the end of the run")
     final_code = int(np.median(values[-FINAL_PERIODS:]))
     settled["code"] = settle_time(cycles * plan.PERIOD, values, final_code, CODE_BAND)
     print(f"code_final = {final_code}")

@@ -21,7 +21,7 @@ STOP = 4e-6
 TAU  = 100e-9
 
 
-def write_run(folder, slow_stage=7, code_start=2.0e-6, garble=False):
+def write_run(folder, slow_stage=7, code_start=2.0e-6, garble=False, mid_bits=False, late_bit=False):
     """A power-up where stage slow_stage settles last (by 3 tau) and bits move until code_start."""
     time = np.arange(0, int(round(STOP / STEP)) + 1) * STEP
     after = np.clip(time - powerup_post.RAMP_END, 0, None)
@@ -36,6 +36,14 @@ def write_run(folder, slow_stage=7, code_start=2.0e-6, garble=False):
         columns[f"v(dl{k})"] = np.full(time.size, VDD)
     for bit in (2, 1, 0):
         columns[f"v(f{bit})"] = np.full(time.size, VDD)
+
+    # every bit between logic levels until code_start, or a flash bit stuck there at the end
+    if mid_bits:
+        for name in columns:
+            if name.startswith("v("):
+                columns[name] = np.where(time >= code_start, columns[name], 0.5 * VDD)
+    if late_bit:
+        columns["v(f1)"][time > STOP - 10 * plan.PERIOD] = 0.5 * VDD
     if garble:
         columns["cm3"][time > STOP - 10 * plan.PERIOD] = 1.5
     names = list(columns)
@@ -65,6 +73,21 @@ class Powerup(unittest.TestCase):
         self.assertEqual(figures["code_final"], 1023)
         # the first conversion whose stage-1 bits are read after code_start is sampled a period earlier
         self.assertAlmostEqual(figures["code_settle_us"], 0.95, delta=0.01)
+
+    def test_bits_between_levels_count_as_unsettled(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, code_start=1.5e-6, mid_bits=True)
+            code, figures = run(folder)
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["code_final"], 1023)
+        self.assertAlmostEqual(figures["code_settle_us"], 0.45, delta=0.01)
+
+    def test_bit_between_levels_at_the_end_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, late_bit=True)
+            code, figures = run(folder)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("code_final", figures)
 
     def test_unsettled_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
