@@ -186,7 +186,11 @@ yet, and stand in ``signoff/pending``. P1 merged with L13 and L14.
      - startup bench loaded by the stage-2 core and its sub-ADC;
        whole-converter power-up bench without .ic.
      - startup in CI; ``make powerup`` at ss_n40C_1v71 and ff_n40C_1v89
-       (``doc/powerup.txt``): the startup bench settles in 0.1 to 0.3 us at the four corners in the final CI run; ``make powerup`` was not run yet and stands in ``signoff/pending``.
+       (``doc/powerup.txt``): the whole converter from the ramp without .ic
+       settles every stage's common mode within 0.67 us and the code within
+       0.1 us at ss_n40C_1v71; at ff_n40C_1v89 the back end settles 26 to
+       33 mV over VCM, outside the record's 20 mV band, which stands in
+       ``signoff/pending``.
    * - L8
      - The weakest corner's loss: 10-bit rounding of a record with 32
        levels, a Be1 of the wrong sign from single records, and the deck's
