@@ -82,19 +82,14 @@ class Powerup(unittest.TestCase):
         self.assertEqual(figures["code_final"], 1023)
         self.assertAlmostEqual(figures["code_settle_us"], 0.45, delta=0.01)
 
-    def test_bit_between_levels_at_the_end_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, late_bit=True)
-            code, figures = run(folder)
-        self.assertNotEqual(code, 0)
-        self.assertNotIn("code_final", figures)
-
     def test_unsettled_run_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, garble=True)
-            code, figures = run(folder)
-        self.assertNotEqual(code, 0)
-        self.assertNotIn("cm_settle_us", figures)
+        # a common mode still moving, or a flash bit between logic levels, at the end
+        for case, missing in (({"garble": True}, "cm_settle_us"), ({"late_bit": True}, "code_final")):
+            with self.subTest(case=case), tempfile.TemporaryDirectory() as folder:
+                write_run(folder, **case)
+                code, figures = run(folder)
+                self.assertNotEqual(code, 0)
+                self.assertNotIn(missing, figures)
 
 
 if __name__ == "__main__":
