@@ -123,7 +123,8 @@ class Bootstrap(unittest.TestCase):
                 self.assertAlmostEqual(value, truth, delta=tolerance)
 
     def test_stage_offset_of_the_mismatch_seeds(self):
-        # The residue bench's eight seeds put the stage-1 offset at -11.0 to +11.6 mV
+        # The residue bench's eight seeds of the CI run of commit cfee568 put the stage-1
+        # offset at -11.0 to +11.6 mV
         for offset in (-0.012, 0.012):
             records, _ = SyntheticPipeline(offset=offset).calibration_records(repeats=4)
             found = engine.solve(records)
@@ -133,6 +134,15 @@ class Bootstrap(unittest.TestCase):
                                                   ("be1", found.be1, B_FRONT, 1e-2)):
                 with self.subTest(offset=offset, name=name):
                     self.assertAlmostEqual(value, truth, delta=tolerance)
+
+    # Listed miss (signoff/pending, stage_offset): the CI run of commit a3f8f81 fitted
+    # -31.3 mV on one of the eight seeds, and there the solved Ge2 lies 3.9e-3 off
+    @unittest.expectedFailure
+    def test_stage_offset_of_the_last_mismatch_run(self):
+        records, _ = SyntheticPipeline(offset=-0.032).calibration_records(repeats=4)
+        found = engine.solve(records)
+        self.assertAlmostEqual(found.ge2, G_FRONT, delta=2e-3)
+        self.assertAlmostEqual(found.ge1, G_FRONT, delta=2e-3)
 
     def test_calibrated_sine_reaches_ten_bits(self):
         phase = 2 * np.pi * SINE_BIN * np.arange(LENGTH) / LENGTH
