@@ -537,3 +537,38 @@ to 8209) and by 0.6 % at tt_027C_1v80, with every sampled decision the same,
 but only 10 % of the CPU (228 to 205 s). It also moved the decision at 1 mV
 from 1.02 to 1.16 ns at ss_n40C_1v71 and took 1.2 mV from the stress row's
 margin at ff_n40C_1v89, for about two minutes of CI, so it was not kept.
+
+Residue deck's time
+-------------------
+
+A 1.5 us copy of the residue deck at tt_027C_1v80 (run prof/res_tt) took 176
+time points a clock cycle, 136 of them in the 3 ns after the two clock edges
+and about one a nanosecond in between. Its lead-in of ten cycles before the
+first level cannot be cut: in the CI run of commit cfee568 the stage-1 output
+common mode was still moving by 1 to 2 mV a cycle at 0.5 us at ss_n40C_1v71
+(0.884 to 0.885 V) and the held residue by 0.04 mV a cycle, as the SC-CMFB
+settles from its initial condition.
+
+CI scheduling after the fault moved
+-----------------------------------
+
+With the longest decks started first over every corner and the thin-oxide
+fault run by the stage-1 core's configuration beside the decks, the whole CI
+run of commit a3f8f81 took 68 minutes against 88. The stage-1 core's
+configuration finished its rows and both faults after 59 minutes, and the four
+converter corners ended within six minutes of each other (61.6 to 67.5
+minutes), so the run is now bound by the CPU of all its benches on eight
+cores rather than by their order.
+
+Stage offset over the seeds
+---------------------------
+
+The residue bench's eight mismatch seeds at tt_027C_1v80 fitted a stage-1
+offset of -31.3 to +21.7 mV (sigma 16.4 mV) in the CI run of commit a3f8f81,
+against -11.0 to +11.6 mV (7.4 mV) in that of commit cfee568. The devices
+added to the bias cell (the unit mirrors) and the sub-ADC (latch capacitors and
+ties) moved each seed's draws, so the eight seeds are a new sample; the spread
+doubling by chance alone is unlikely (about 2 %), and which devices carry the
+offset has not been split out. The fit error stays at 0.143 LSB at most. The
+Python engine keeps Ge within 2e-3 up to +/-12 mV, but at -32 mV its Ge2 lies
+3.9e-3 off, which stands as a listed miss of its tests.
