@@ -57,47 +57,51 @@ The table below lists the cells in `ip/`.
 ## 2 Results
 
 The limits are the specification's. Every figure of the table below comes from the CI run of commit
-cfee568 on a clean clone (`bash .ci/run`, 2026-12-21, 88 minutes), one column a corner. The residue, loop, stress and
+a3f8f81 on a clean clone (`bash .ci/run`, 2026-12-22, 68 minutes), one column a corner. The residue, loop, stress and
 adc benches simulate the stage-1 core as extracted from its layout (section 5); the other cells are
 schematic, with junction areas and estimated wire and plate loads.
 
 | Row (bench) | Limit | tt_027C_1v80 | ss_n40C_1v71 | ss_085C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| function_tt, function: SNDR after calibration (adc) | >= 56 dB | 60.55 | 60.23 | 60.02 | 60.85 |
+| function_tt, function: SNDR after calibration (adc) | >= 56 dB | 60.60 | 60.55 | 59.80 | 61.31 |
 | function_stretch: the same, project goal (adc, printed only) | >= 59 dB | met | met | met | met |
-| SNDR before calibration, G = 2, B = 0 (adc, printed only) | | 45.33 | 48.35 | 46.45 | 41.27 |
-| SNDR and SFDR before rounding to 10 bits (adc; sfdr_unrounded_stretch, project goal >= 72 dB) | | 73.07 / 77.04 | 70.49 / 73.87 | 69.03 / 70.85 (under 72) | 74.34 / 77.79 |
-| SFDR, 64 samples (adc, printed only) | model row: >= 66 dB | 68.17 | 69.06 | 69.05 | 70.12 |
-| power (adc) | <= 8 mW at tt | 4.74 | 4.36 | 4.43 | 5.07 |
-| Ge1 / Be1 (adc) | | 1.9622 / -0.0118 | 1.9761 / -0.0081 | 1.9704 / -0.0129 | 1.9358 / -0.0131 |
-| Ge2 / Be2 (adc) | | 1.9670 / -0.0214 | 1.9787 / -0.0016 | 1.9733 / -0.0093 | 1.9377 / -0.0003 |
-| shared G of stages 3 to 11 (adc) | | 1.9878 | 1.9960 | 1.9920 | 1.9878 |
-| residue_err: fit error (residue, extracted core) | <= 0.5 LSB (stretch 0.25) | 0.070 | 0.072 | 0.070 | 0.060 |
-| fitted g / b of stage 1 (residue, extracted core) | goal: one sign, \|b\| >= 0.005 | 1.9629 / -0.0157 | 1.9764 / -0.0097 | 1.9727 / -0.0177 | 1.9348 / -0.0105 |
-| fitted g2 / b2 of stage 2 over the residue bench's +/-0.25 V swing (residue) | | 1.9647 / -0.0082 | 1.9778 / -0.0062 | 1.9748 / -0.0104 | 1.9384 / -0.0060 |
+| SNDR before calibration, G = 2, B = 0 (adc, printed only) | | 45.21 | 48.19 | 46.41 | 41.17 |
+| SNDR and SFDR before rounding to 10 bits (adc; sfdr_unrounded_stretch, project goal >= 72 dB) | | 74.08 / 80.55 | 73.81 / 82.22 | 68.44 / 70.87 (under 72) | 75.41 / 84.00 |
+| SFDR, 64 samples (adc, printed only) | model row: >= 66 dB | 70.26 | 69.80 | 69.11 | 68.79 |
+| power (adc) | <= 8 mW at tt | 4.82 | 4.43 | 4.51 | 5.17 |
+| Ge1 / Be1 (adc) | | 1.9621 / -0.0116 | 1.9764 / -0.0104 | 1.9700 / -0.0134 | 1.9342 / -0.0064 |
+| Ge2 / Be2 (adc) | | 1.9612 / -0.0143 | 1.9727 / +0.0061 | 1.9740 / -0.0205 | 1.9363 / -0.0120 |
+| shared G of stages 3 to 11 (adc) | | 1.9878 | 1.9940 | 1.9920 | 1.9878 |
+| residue_err: fit error (residue, extracted core) | <= 0.5 LSB (stretch 0.25) | 0.068 | 0.071 | 0.082 | 0.067 |
+| fitted g / b of stage 1 (residue, extracted core) | goal: one sign, \|b\| >= 0.005 | 1.9629 / -0.0157 | 1.9764 / -0.0097 | 1.9727 / -0.0175 | 1.9349 / -0.0106 |
+| fitted g2 / b2 of stage 2 over the residue bench's +/-0.25 V swing (residue) | | 1.9623 / -0.0108 | 1.9761 / -0.0072 | 1.9715 / -0.0139 | 1.9363 / -0.0070 |
 | largest stage-1 residue (residue, printed only) | back end's range 500 mV | 368 mV | 371 mV | 369 mV | 363 mV |
-| residue_err_mismatch: worst of 8 seeds at tt (residue, extracted core, OTA mismatch scaled by its fingers) | <= 0.5 LSB | 0.130 (seed 4); fitted stage offset -11.0 to +11.6 mV, largest residue 367 to 389 mV over the seeds | | | |
-| pm_stage1 / pm_stage2 / pm_backend (loop) | >= 60 deg | 96.5 / 100.9 / 106.3 | 97.0 / 101.6 / 108.3 | 98.8 / 104.6 / 113.1 | 95.3 / 98.4 / 100.3 |
-| pm_cmfb (loop) | >= 45 deg | 95.2 | 94.7 | 95.4 | 95.6 |
-| stage-1 loop gain at DC / unity-gain frequency (loop) | | 35.2 dB / 68 MHz | 39.7 dB / 68 MHz | 38.2 dB / 55 MHz | 29.9 dB / 88 MHz |
-| largest bias branch error against the input diode (loop) | | 1.6 % | 2.8 % | 1.7 % | 2.9 % |
+| residue_err_mismatch: worst of 8 seeds at tt (residue, extracted core, OTA mismatch scaled by its fingers) | <= 0.5 LSB | 0.143 (seed 4); fitted stage offset -31.3 to +21.7 mV, largest residue 372 to 422 mV over the seeds | | | |
+| pm_stage1 / pm_stage2 / pm_backend (loop) | >= 60 deg | 96.7 / 102.1 / 106.3 | 97.4 / 102.9 / 108.2 | 99.2 / 105.9 / 113.0 | 95.4 / 99.2 / 100.3 |
+| pm_cmfb (loop) | >= 45 deg | 95.1 | 94.7 | 95.6 | 95.4 |
+| stage-1 loop gain at DC / unity-gain frequency (loop) | | 35.2 dB / 68 MHz | 39.7 dB / 68 MHz | 38.3 dB / 55 MHz | 29.9 dB / 88 MHz |
+| largest bias branch error against its mirror's count of input-diode units (loop) | | 1.6 % | 4.0 % | 2.8 % | 3.0 % |
 | startup: settling after a 1 us supply ramp (startup) | <= 2 us | 0.2 | 0.3 | 0.2 | 0.1 |
-| stress: largest thin-oxide \|Vgs\|, \|Vgd\| or \|Vds\| (stress; project row) | <= 1.98 V | 1.928 | 1.834 | 1.808 | 2.002 (open) |
+| stress: largest thin-oxide \|Vgs\|, \|Vgd\| or \|Vds\| (stress; project row) | <= 1.98 V | 1.891 | 1.807 | 1.806 | 1.976 |
 
 The SNDR of an ideal 10-bit converter sampling this 64-sample record is printed as sndr_ideal
 (60.96 dB). Ge and Be are solved by the adc bench's post script from codes that the converter took
 through its own calibration DAC with forced decisions, against 0.65 V of the opposite sign on the
 input pins; the calibration engine RTL that will do this on chip is not built yet. Each is solved from
 one short record, so it moves in steps of the back end's raw code, and Be in steps that are seven
-times coarser. Be1 lies within 0.005 of the residue bench's b at every corner and Be2 within 0.012 of
-stage 2's b2 from `make residue2`; the deck's own uncertainty waits for the converged reference run
-(`make adc-reference`), which has not been made yet. The uncalibrated SNDR takes G = 2 and B = 0 for every stage.
-Power is stated at tt_027C_1v80 only; the other corners are printed for reference.
+times coarser. Be1 lies within 0.0042 of the residue bench's b at every corner; Be2 lies up to 0.015
+from stage 2's b2 of `make residue2`, and even takes the wrong sign at ss_n40C_1v71. The converged
+reference (`make adc-reference`, section 2.2) puts the deck's own numerical uncertainty on Be at
+0.002, so what remains is the records' quantisation; it stands open in `signoff/pending`. The
+unrounded SFDR at ss_085C_1v71 is set by the third harmonic, which the 0.0041 between Be1 and the
+fitted b there predicts. The uncalibrated SNDR takes G = 2 and B = 0 for every stage. Power is stated
+at tt_027C_1v80 only; the other corners are printed for reference. The stage-2 bias set runs at
+24 uA a finger since the CI run of commit cfee568, which added 0.08 mW at tt_027C_1v80.
 
 ### 2.1 Stage-1 core, schematic against extracted
 
 The residue bench fits g, b and the offset of stage 1 over 64 levels within +/-0.875 of full scale,
-loaded by the stage-2 core and its sub-ADC. The table below sets the schematic core beside the extracted core of the CI run above. The schematic
+loaded by the stage-2 core and its sub-ADC. The table below sets the schematic core beside the extracted core of the CI run of commit cfee568, before the forcing-logic stress fix and the stage-2 bias set. The schematic
 figures are `signoff sim signoff/adc.toml residue --schematic --samples 0` runs: at tt_027C_1v80 and
 ff_n40C_1v89 on the commit of the CI run (runs res_sch2), at the two ss corners on commit 46e7523,
 whose stage-1 core is the same but whose sub-ADC and clock generator predate their stress fixes.
@@ -210,29 +214,30 @@ G/B fit (`gbfit.py`), the calibration solve that the adc bench uses until the RT
 (`engine.py`) and the reconstruction of the output code from the raw bits (`pipeline.py`). Each has unit tests in
 `tests/`. Planted faults are patches in `tests/faults/`, applied by signoff to a copy.
 
-The table below gives each bench's wall time per corner in the CI run of commit cfee568 on a clean clone
+The table below gives each bench's wall time per corner in the CI run of commit a3f8f81 on a clean clone
 (from the times at which each run folder's first and last files were written). Every bench shares the 8
-cores with the others, ngspice on one thread: the converter's decks take at most one slot a core, and
-the configurations run side by side with up to ten and two benches at once. Two design runs of the
-residue bench ran beside it at low priority in its last 25 minutes. The budgets are the architecture's
-section 4.
+cores with the others, ngspice on one thread. The converter's decks take at most one slot a core, and
+the slot pool starts the longest deck first over every corner (`benches/adc_run.py`), so the fast
+corner, which settles last, finds its slots kept. The configurations run side by side with up to nine
+and four benches at once, and the stage-1 core's configuration runs the thin-oxide fault beside the
+converter's decks. The budgets are the architecture's section 4.
 
 | Bench | Budget per corner | tt_027C_1v80 | ss_n40C_1v71 | ss_085C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| adc (settle, then four decks as slots free) | 15 min | 50 min | 61 min | 39 min | 74 min |
-| residue, converter configuration (8 seeds at tt: 15 to 18 min each) | 2 min | 15 min | 17 min | 15 min | 28 min |
-| residue, stage-1 core configuration | 2 min | 15 min | 17 min | 18 min | 26 min |
-| loop | 2 min | 2.1 min | 2.6 min | 1.7 min | 2.7 min |
-| startup | 2 min | 8.8 min | 8.8 min | 9.2 min | 12 min |
-| stress | 2 min | 2.8 min | 2.3 min | 2.2 min | 1.9 min |
+| adc (settle, then four decks as slots free) | 15 min | 67.5 min | 67.3 min | 63.4 min | 61.6 min |
+| residue, converter configuration (8 seeds at tt: 13 to 16 min each) | 2 min | 12.5 min | 13.3 min | 12.3 min | 22.4 min |
+| residue, stage-1 core configuration | 2 min | 12.2 min | 13.7 min | 12.1 min | 21.1 min |
+| loop | 2 min | 1.7 min | 1.6 min | 2.1 min | 2.4 min |
+| startup | 2 min | 12.3 min | 12.8 min | 11.6 min | 15.1 min |
+| stress | 2 min | 2.7 min | 2.9 min | 2.8 min | 3.3 min |
 
-The whole CI run took 88 minutes, the planted faults included, and ended with SIGNOFF PASS for the
-stage-1 core and SIGNOFF OPEN for the converter, every failed item on `signoff/pending`. Uncontended,
-the adc bench took 44 minutes at ff_n40C_1v89 and about 23 at tt_027C_1v80 before stages 4 to 11 moved
-to the unforced sub-ADC, which cut the CPU per clock cycle by 18 to 23 % at tt_027C_1v80 (design
-notes). The fast corner's decks started last in CI, because the deck slots go to whichever corner asks
-first; at ff_n40C_1v89 the residue bench needs about 8 minutes uncontended. The budgets stand open in
-`signoff/pending`; the limits in the configurations are time-outs with room over these times.
+The whole CI run took 68 minutes, the planted faults included (88 minutes in the CI run of commit
+cfee568, when the fault ran after every bench and the fast corner's decks waited behind the other
+corners'), and ended with SIGNOFF PASS for the stage-1 core and SIGNOFF OPEN for the converter, every
+failed item on `signoff/pending`. The four converter corners now end within six minutes of each other,
+so the run is bound by the CPU of all its benches on eight cores. Uncontended, a fast-corner deck of
+42 cycles takes about 27 minutes. The budgets, and the 60 minutes asked of the whole run, stand open
+in `signoff/pending`; the limits in the configurations are time-outs with room over these times.
 
 ## 5 Stage-1 core layout
 
@@ -251,18 +256,18 @@ signoff/mdac1_core.toml`); it covers 24779 um2. The boost rows keep two free tra
 pin and pinb buses, because the buses' coupling took the boost switch's gate 1.995 V from its source at
 the first turn-on at ff_n40C_1v89 (design notes). The extracted summing nodes carry about 120 fF each,
 the boost top plates 35 fF. Extraction moves stage 1's g down by 0.0026 to 0.0057, its b by -0.0019 to
--0.0040 and its offset by -0.12 to -0.20 mV (section 2.1); the fit error stays at 0.06 to 0.07 LSB,
-within the 0.25 LSB goal.
+-0.0040 and its offset by -0.12 to -0.20 mV (section 2.1, CI run of commit cfee568); the extracted fit
+error is 0.067 to 0.082 LSB in the CI run of commit a3f8f81, within the 0.25 LSB goal.
 
 ## 6 Status
 
 The design review and its cases are kept in `doc/design_review.rst`, the design failures met so far
 in `doc/design_notes.rst`. The calibration engine RTL, the real-number model, their
 rows, the logic bench, the flow and the datasheet are not built yet; they, and every locked row they
-serve, stand in `signoff/pending`. So do the open figures of this circuit: the thin-oxide stress of
-the sub-ADC at ff_n40C_1v89 (2.002 V against 1.98), the stage-1 offset under mismatch (up to 11.6 mV
-over 8 seeds, where the model sweep of review R1 assumes 5 mV), the benches' run-time budgets and
-the whole-converter runs not yet made outside CI.
+serve, stand in `signoff/pending`. So do the open figures of this circuit: the stage-1 offset under
+mismatch (up to 31.3 mV over 8 seeds), the calibration records' quantisation of Be, the back end's
+common mode after power-up at ff_n40C_1v89, the unrounded SFDR goal at ss_085C_1v71, the benches'
+run-time budgets and the CI time.
 
 ## 7 Tools
 
