@@ -206,7 +206,8 @@ plain ngspice decks in `benches/`, and adc is a command bench (`benches/adc_run.
 Longer runs are make targets whose results are kept in `doc/`: `make adc-mismatch` (the converter with
 two fixed mismatch seeds at tt_027C_1v80), `make adc-reference` (the CI deck against a converged deck at
 ss_n40C_1v71), `make crossings` (each block's shortest benches at the crossings ff_085C_1v71,
-ss_n40C_1v71 with low passives and ff_n40C_1v89 with high passives), `make powerup`, `make residue2`,
+ss_n40C_1v71 with low passives and ff_n40C_1v89 with high passives), `make powerup` (with `make
+powerup-doc`, which reads its waves again), `make residue2`,
 `make sampling`, `make sacomp` and `make switch-sweep`.
 
 `model/` holds the project's Python measurement and reference code: the spectrum (`spectrum.py`), the
