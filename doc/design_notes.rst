@@ -569,6 +569,10 @@ against -11.0 to +11.6 mV (7.4 mV) in that of commit cfee568. The devices
 added to the bias cell (the unit mirrors) and the sub-ADC (latch capacitors and
 ties) moved each seed's draws, so the eight seeds are a new sample; the spread
 doubling by chance alone is unlikely (about 2 %), and which devices carry the
-offset has not been split out. The fit error stays at 0.143 LSB at most. The
+offset has not been split out. Sixteen seeds of the same netlist (run
+res_seeds, ``signoff sim`` of the residue bench with ``--samples 16``) gave
+-31.3 to +24.3 mV with a sigma of 16.1 mV, so the wider spread is not the
+sample's, and the fitted b spread from -0.047 to -0.0063 over them. The fit
+error stays at 0.146 LSB at most. The
 Python engine keeps Ge within 2e-3 up to +/-12 mV, but at -32 mV its Ge2 lies
 3.9e-3 off, which stands as a listed miss of its tests.

@@ -76,7 +76,7 @@ schematic, with junction areas and estimated wire and plate loads.
 | fitted g / b of stage 1 (residue, extracted core) | goal: one sign, \|b\| >= 0.005 | 1.9629 / -0.0157 | 1.9764 / -0.0097 | 1.9727 / -0.0175 | 1.9349 / -0.0106 |
 | fitted g2 / b2 of stage 2 over the residue bench's +/-0.25 V swing (residue) | | 1.9623 / -0.0108 | 1.9761 / -0.0072 | 1.9715 / -0.0139 | 1.9363 / -0.0070 |
 | largest stage-1 residue (residue, printed only) | back end's range 500 mV | 368 mV | 371 mV | 369 mV | 363 mV |
-| residue_err_mismatch: worst of 8 seeds at tt (residue, extracted core, OTA mismatch scaled by its fingers) | <= 0.5 LSB | 0.143 (seed 4); fitted stage offset -31.3 to +21.7 mV, largest residue 372 to 422 mV over the seeds | | | |
+| residue_err_mismatch: worst of 8 seeds at tt (residue, extracted core, OTA mismatch scaled by its fingers) | <= 0.5 LSB | 0.143 (seed 4); fitted stage offset -31.3 to +21.7 mV, largest residue 372 to 422 mV over the seeds (16 seeds outside CI: sigma 16.1 mV, open) | | | |
 | pm_stage1 / pm_stage2 / pm_backend (loop) | >= 60 deg | 96.7 / 102.1 / 106.3 | 97.4 / 102.9 / 108.2 | 99.2 / 105.9 / 113.0 | 95.4 / 99.2 / 100.3 |
 | pm_cmfb (loop) | >= 45 deg | 95.1 | 94.7 | 95.6 | 95.4 |
 | stage-1 loop gain at DC / unity-gain frequency (loop) | | 35.2 dB / 68 MHz | 39.7 dB / 68 MHz | 38.3 dB / 55 MHz | 29.9 dB / 88 MHz |
