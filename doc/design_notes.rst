@@ -567,12 +567,16 @@ The residue bench's eight mismatch seeds at tt_027C_1v80 fitted a stage-1
 offset of -31.3 to +21.7 mV (sigma 16.4 mV) in the CI run of commit a3f8f81,
 against -11.0 to +11.6 mV (7.4 mV) in that of commit cfee568. The devices
 added to the bias cell (the unit mirrors) and the sub-ADC (latch capacitors and
-ties) moved each seed's draws, so the eight seeds are a new sample; the spread
-doubling by chance alone is unlikely (about 2 %), and which devices carry the
-offset has not been split out. Sixteen seeds of the same netlist (run
-res_seeds, ``signoff sim`` of the residue bench with ``--samples 16``) gave
--31.3 to +24.3 mV with a sigma of 16.1 mV, so the wider spread is not the
-sample's, and the fitted b spread from -0.047 to -0.0063 over them. The fit
-error stays at 0.146 LSB at most. The
+ties) moved each seed's draws, so the eight seeds are a new sample. Sixteen
+seeds of each netlist (``signoff sim`` of the residue bench with
+``--samples 16``) settle it: the present netlist (run res_seeds) gave -31.3 to
++24.3 mV with a sigma of 16.1 mV, and the netlist of commit cfee568 (run
+seeds16; the fit read 15 of its 16 samples) gave
+-23.7 to +24.1 mV with a sigma of 12.3 mV. The two sigmas differ by no more
+than sixteen draws explain (variance ratio 1.7, about 15 % by chance), so the
+narrow spread of commit cfee568 was a low draw of eight seeds and the offset is
+about 12 to 16 mV sigma in both netlists. Which devices carry it has not been
+split out. The fitted b spread from -0.047 to -0.0063 over the present
+netlist's seeds and the fit error stays at 0.146 LSB at most. The
 Python engine keeps Ge within 2e-3 up to +/-12 mV, but at -32 mV its Ge2 lies
 3.9e-3 off, which stands as a listed miss of its tests.
