@@ -27,8 +27,8 @@ layout: layout-gds
 signoff: layout
 	mkdir -p build
 	rm -rf build/adc_slots
-	$(SIGNOFF) run signoff/mdac1_core.toml -j 4 > build/signoff-mdac1_core.log 2>&1 & core=$$!; \
-	$(SIGNOFF) run signoff/adc.toml -j 9 > build/signoff-adc.log 2>&1; adc=$$?; \
+	$(SIGNOFF) run signoff/mdac1_core.toml -j 1 > build/signoff-mdac1_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run signoff/adc.toml -j 7 > build/signoff-adc.log 2>&1; adc=$$?; \
 	wait $$core; core=$$?; \
 	cat build/signoff-mdac1_core.log build/signoff-adc.log; \
 	test $$core -eq 0 && test $$adc -eq 0

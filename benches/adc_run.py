@@ -33,6 +33,7 @@ PARENTS  = ["ip/stage1.spice", "ip/stage2.spice", "ip/stageb.spice", "ip/stageb_
 SETTLE   = plan.Deck("settle", {}, 0, range(0))
 GUESS    = plan.Deck("guess", {}, 0, range(0))
 WINDOW   = 30e-9                  # settle data kept before the snapshot
+SETTLE_SECONDS = 2.0              # a core must stay free this long before a deck takes it
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -209,6 +210,38 @@ def deck_cost(deck):
     return weight * deck.stop() / plan.PERIOD
 
 
+def running_simulators(proc=Path("/proc")):
+    """ngspice processes running on the machine: this bench's decks, the other
+    corners' and the short benches that signoff runs beside them. A process
+    that ends while it is read is not counted; a zombie is not running."""
+    try:
+        entries = [entry for entry in proc.iterdir() if entry.name.isdigit()]
+    except OSError as error:
+        raise RunError(f"{proc}: {error}")
+    if not entries:
+        raise RunError(f"{proc} lists no processes")
+    count = 0
+    for entry in entries:
+        try:
+            stat = (entry / "stat").read_text()
+        except OSError:
+            continue
+        name_start, name_end = stat.find("("), stat.rfind(")")
+        if name_start < 0 or name_end < name_start:
+            raise RunError(f"{entry}/stat: no process name in {stat[:60]!r}")
+        state = stat[name_end + 1:].split()[:1]
+        if stat[name_start + 1:name_end] == "ngspice" and state and state[0] not in ("Z", "X"):
+            count += 1
+    return count
+
+
+def free_cores(running, cores=None):
+    """Cores that no simulator holds. Sharing a core costs CPU: seventeen
+    short decks run at once took 30 % more CPU than the same decks run eight
+    at a time (design notes, CI scheduling over the cores)."""
+    return max(0, (cores or os.cpu_count() or 1) - running)
+
+
 def may_start(cost, free, waiting):
     """Longest deck first over every corner: a deck starts only while the free
     slots outnumber the decks elsewhere, started or not yet written, that are
@@ -253,7 +286,9 @@ class SlotPool:
         return costs
 
     def take(self, cost=None):
-        """A lock held while one deck runs, or None; a deck without a cost
+        """A lock held while one deck runs, or None. A calibration or sine
+        deck starts only on a core that no other simulator holds, so that the
+        decks and the short benches never share cores; a deck without a cost
         (guess and settle, which every other deck of the corner waits for)
         takes any free slot."""
         handles = []
@@ -264,7 +299,16 @@ class SlotPool:
                 handles.append(handle)
             except BlockingIOError:
                 handle.close()
-        if handles and (cost is None or may_start(cost, len(handles), self.waiting_elsewhere())):
+        if cost is None:
+            free = len(handles)
+        else:
+            # signoff starts its next short bench within moments of the last
+            # one's end: a core counts as free only if it stays free
+            free = min(len(handles), free_cores(running_simulators()))
+            if free > 0:
+                time.sleep(SETTLE_SECONDS)
+                free = min(free, free_cores(running_simulators()))
+        if handles and (cost is None or may_start(cost, free, self.waiting_elsewhere())):
             slot = handles.pop(0)
         else:
             slot = None

@@ -580,3 +580,28 @@ split out. The fitted b spread from -0.047 to -0.0063 over the present
 netlist's seeds and the fit error stays at 0.146 LSB at most. The
 Python engine keeps Ge within 2e-3 up to +/-12 mV, but at -32 mV its Ge2 lies
 3.9e-3 off, which stands as a listed miss of its tests.
+
+CI scheduling over the cores
+----------------------------
+
+The CI run of commit a3f8f81 took 68 minutes, although the work of its
+benches, timed one at a time, is far less: a tt_027C_1v80 residue run takes
+about 2.4 minutes alone and 12.5 minutes in that CI run, and the adc bench at
+tt_027C_1v80 took 10 minutes alone (run adc_tt, ``signoff sim`` of the adc
+bench, the four decks side by side) against 67.5 minutes in CI. Both
+configurations ran up to thirteen benches and eight converter decks at once on
+eight cores. Two design runs on copies of decks showed what the sharing costs
+(run load17 and run load8: eight 0.25 us copies of the tt_027C_1v80 sine0 deck
+from its snapshot and nine 1.5 us copies of the residue deck at
+tt_027C_1v80). All seventeen at once took 1344 s of CPU; the same seventeen,
+at most eight at a time, took 1032 s, 23 % less. Alone, a sine0 copy took
+52 s and a residue copy 62 s; eight sine0 copies at once took 65 s each, so
+the decks' own memory traffic costs about a quarter and the sharing of cores
+about as much again.
+
+The adc bench's slot pool now starts a calibration or sine deck only on a core
+that no other ngspice holds (counted from the process table, a core free for
+two seconds, since signoff starts its next short bench at once), the guess and
+settle decks excepted, and the configurations run with fewer benches at once
+(the converter's with seven, four of them the adc corners, the stage-1 core's
+with one), so that the short benches and the decks never share cores.

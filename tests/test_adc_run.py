@@ -2,8 +2,10 @@
 # test_adc_run.py    Snapshot and deck handling of the adc bench
 #------------------------------------------------------------------------------
 
+import shutil
 import subprocess
 import tempfile
+import time
 import unittest
 from pathlib import Path
 
@@ -118,6 +120,70 @@ class SlotOrder(unittest.TestCase):
                     other.wait()
             finally:
                 adc_run.SLOTS = saved
+
+    @staticmethod
+    def fake_proc(folder, stats):
+        for pid, stat in stats.items():
+            (Path(folder) / pid).mkdir()
+            if stat is not None:
+                (Path(folder) / pid / "stat").write_text(stat)
+
+    def test_simulators_counted_by_name_and_state(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.fake_proc(folder, {
+                "101": "101 (ngspice) R 1 101 101 0 -1",
+                "102": "102 (ngspice) S 1 102 102 0 -1",
+                "103": "103 (ngspice) Z 1 103 103 0 -1",          # ended, not yet reaped
+                "104": "104 (python3) R 1 104 104 0 -1",
+                "105": "105 (ng spice) (x) R 1 105 105 0 -1",      # a name with spaces and brackets
+                "106": None})                                     # ended while it was read
+            self.assertEqual(adc_run.running_simulators(Path(folder)), 2)
+
+    def test_simulators_of_an_empty_missing_or_garbled_table_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(adc_run.RunError):
+                adc_run.running_simulators(Path(folder))
+            with self.assertRaises(adc_run.RunError):
+                adc_run.running_simulators(Path(folder) / "absent")
+            self.fake_proc(folder, {"201": "201 ngspice R 1"})
+            with self.assertRaises(adc_run.RunError):
+                adc_run.running_simulators(Path(folder))
+
+    def test_pool_waits_while_simulators_hold_every_core(self):
+        with tempfile.TemporaryDirectory() as folder:
+            saved = adc_run.SLOTS, adc_run.SETTLE_SECONDS
+            adc_run.SLOTS, adc_run.SETTLE_SECONDS = Path(folder) / "slots", 0.1
+            sleeper = Path(folder) / "ngspice"
+            sleeper.write_bytes(Path(shutil.which("sleep")).read_bytes())
+            sleeper.chmod(0o755)
+            busy = []
+            try:
+                pool = adc_run.SlotPool([42.0])
+                cores = adc_run.os.cpu_count()
+                present = adc_run.running_simulators()
+                busy = [subprocess.Popen([str(sleeper), "60"]) for _ in range(max(0, cores - present))]
+                time.sleep(0.2)
+                self.assertIsNone(pool.take(42.0))
+                for process in busy:
+                    process.kill()
+                    process.wait()
+                slot = pool.take(42.0)
+                self.assertIsNotNone(slot)
+                slot.close()
+                pool.close()
+            finally:
+                for process in busy:
+                    process.kill()
+                    process.wait()
+                adc_run.SLOTS, adc_run.SETTLE_SECONDS = saved
+
+    def test_free_cores(self):
+        self.assertEqual(adc_run.free_cores(3, 8), 5)
+        self.assertEqual(adc_run.free_cores(8, 8), 0)
+        self.assertEqual(adc_run.free_cores(11, 8), 0)
+        self.assertEqual(adc_run.free_cores(0, 8), 8)
+        self.assertFalse(adc_run.may_start(40.0, adc_run.free_cores(8, 8), []))
+        self.assertTrue(adc_run.may_start(40.0, adc_run.free_cores(7, 8), []))
 
     def test_fast_corner_decks_cost_more(self):
         deck = plan.decks()[0]
