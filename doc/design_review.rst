@@ -152,7 +152,7 @@ yet, and stand in ``signoff/pending``. P1 merged with L13 and L14.
      - StrongARM with a clocked current-source tail under each pair
        (input and threshold pair on the ladder, native devices in
        saturation), both node pairs precharged, no trim.
-     - ``make sacomp`` (``doc/sacomp.txt``): offset 15.4 mV 3 sigma over 16 seeds, threshold error 2.0 to 2.5 mV, decision at 1 mV in 0.64 to 1.02 ns at the corners and up to 1.08 ns over the seeds, forced decisions held against +/-0.65 V; all met (commit 3d86502). After the forcing-logic stress fix, single runs gave 2.0 mV and 1.022 ns at ss_n40C_1v71 and 2.5 mV and 0.627 ns at ff_n40C_1v89.
+     - ``make sacomp`` (``doc/sacomp.txt``, run on commit 341c296): offset 19.1 mV 3 sigma over 16 seeds, threshold error 2.0 to 2.5 mV, decision at 1 mV in 0.63 to 1.02 ns at the corners and up to 1.10 ns over the seeds, forced decisions held against +/-0.65 V; all met (15.4 mV on commit 3d86502, before the forcing-logic stress fix).
    * - L3
      - The next stage's sub-ADC was missing from the residue, loop and
        startup loads.

@@ -126,8 +126,8 @@ schematic cells with the stage-1 core extracted, except where it says schematic.
 | `make crossings` (`doc/crossings.txt`, commit f91c066) | every row met at ff_085C_1v71, ss_n40C_1v71 with low passives and ff_n40C_1v89 with high passives: residue 0.057 to 0.081 LSB, phase margins 94.4 to 107.6 deg, startup 0.1 to 0.4 us, stress 1.786 to 1.975 V, comparator threshold error 2.0 to 3.5 mV and decision 0.66 to 0.99 ns; largest bias branch error 4.8 % (ff_085C_1v71) |
 | `make residue2` (`doc/residue2.txt`, commit 7146896, schematic) | stage 2 over its full swing into stage 3 with its bias set at 24 uA a finger: error 0.027 to 0.064 LSB, g2 1.937 to 1.977, b2 -0.0057 to -0.0187 |
 | whole converter at ff_n40C_1v89 and ss_n40C_1v71 before CI (`signoff sim` of the adc bench, run check, commit f91c066) | ss_n40C_1v71: SNDR 60.55 dB, unrounded 73.8 / 82.2 dB, uncalibrated 48.2 dB, power 4.43 mW, Be2 +0.0061 against the fit's -0.0088 |
-| `make adc-mismatch` (`doc/adc_mismatch.txt`, commit 9be1d2e, before the stress fix and the stage-2 bias set) | SNDR 60.55 dB nominal, 59.47 and 61.59 dB with seeds 1 and 2 (uncalibrated 45.3, 44.2 and 44.9 dB); every calibration record solved; the stage-2 and stage-3 inputs stay within 0.78 to 0.82 and 0.54 to 0.63 of full scale, inside the redundancy |
-| `make sacomp` (`doc/sacomp.txt`, commit 3d86502, before the forcing-logic stress fix) | threshold error 2.0 to 2.5 mV at the four corners (budget 10 mV), decision at 1 mV in 0.64 to 1.02 ns (1.5 ns), offset 15.4 mV 3 sigma over 32 comparators of 16 seeds at ss_n40C_1v71 (45 mV), every forced decision held against +/-0.65 V on the pins; single sacomp runs after the fix gave 2.0 mV and 1.022 ns at ss_n40C_1v71 and 2.5 mV and 0.627 ns at ff_n40C_1v89 |
+| `make adc-mismatch` (`doc/adc_mismatch.txt`, run on commit 341c296) | SNDR 60.60 dB nominal, 58.81 and 61.36 dB with seeds 1 and 2 (uncalibrated 45.2, 43.9 and 44.9 dB); every calibration record solved; the stage-2 and stage-3 inputs stay within 0.78 to 0.84 and 0.54 to 0.66 of full scale, inside the redundancy (before the stress fix and the stage-2 bias set, on commit 9be1d2e: 60.55, 59.47 and 61.59 dB) |
+| `make sacomp` (`doc/sacomp.txt`, run on commit 341c296) | threshold error 2.0 to 2.5 mV at the four corners (budget 10 mV), decision at 1 mV in 0.63 to 1.02 ns (1.5 ns), offset 19.1 mV 3 sigma over 32 comparators of 16 seeds at ss_n40C_1v71 (45 mV; 15.4 mV on commit 3d86502, before the forcing-logic stress fix), decision up to 1.10 ns over the seeds, every forced decision held against +/-0.65 V on the pins |
 | `make sampling` (`doc/sampling.txt`, an earlier commit, before the weak amplifier and boost changes) | stage-1 front end HD3 -83.8 to -99.4 dBc, SFDR 83.8 to 91.7 dB; not rerun since |
 | `make switch-sweep` (`doc/switch_ron.txt`, 2026-12-20) | switch on-resistance over its levels at three corners |
 
