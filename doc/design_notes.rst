@@ -605,3 +605,18 @@ two seconds, since signoff starts its next short bench at once), the guess and
 settle decks excepted, and the configurations run with fewer benches at once
 (the converter's with seven, four of them the adc corners, the stage-1 core's
 with one), so that the short benches and the decks never share cores.
+
+Clock generator unloaded in the residue and startup benches
+-----------------------------------------------------------
+
+The residue and startup benches drove the clock generator with stages 1 and 2
+alone, while the stress bench already carried the rest of the converter's
+clock load as lumped capacitors. Unloaded, the generator's edges are far
+faster than any stage sees in the converter. Both benches now carry the stress
+bench's lumps. Full residue runs with them (run resl, ``signoff sim`` at three
+corners) moved the figures by little: fit error 0.068 to 0.066 LSB at
+tt_027C_1v80, 0.071 to 0.074 at ss_n40C_1v71 and 0.067 to 0.062 at
+ff_n40C_1v89, g by 1e-4 and b by at most 3e-4 (against the CI run of commit
+a3f8f81). On 1.5 us copies of the residue deck (runs prof tt and prof ff) the
+lumps cut the Newton iterations by 20 % at ff_n40C_1v89 and added 5.5 % at
+tt_027C_1v80.
