@@ -54,20 +54,8 @@ vcal ctl0 0 0
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb so se vddc 0 clkgen
 xbias ibias vbn1 vbp1 vbpc1 vbnc1 vicm1 vbn2 vbp2 vbpc2 vbnc2 vicm2 vbnb vbpb vbpcb vbncb vicmb vddb 0 bias
 
-* Rest of the converter on the clocks: the clock generator is sized for
-* eleven stages and the flash on long trunks, and unloaded its edges are far
-* faster than any stage sees. Each net carries the stress bench's lump (the
-* converter's trunk estimate and the stages that deck leaves out, from the
-* converter's effective charge per rising edge); the stage-1 calibration DAC,
-* left out here, adds under 10 fF to p1 and p1b
-cl_p1    p1    0  645f
-cl_p1b   p1b   0  120f
-cl_p1e   p1e   0  295f
-cl_p2    p2    0  605f
-cl_p2b   p2b   0  70f
-cl_p2e   p2e   0  260f
-cl_so    so    0  300f
-cl_se    se    0  300f
+* rest of the converter on the clocks
+.include clock_load.spice
 
 * stage 1 as it converts outside calibration; the caldac's 252 devices would
 * pass p1 to the input boost and hold every select low, and its latches follow
