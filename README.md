@@ -57,9 +57,11 @@ The table below lists the cells in `ip/`.
 ## 2 Results
 
 The limits are the specification's. Every figure of the table below comes from the CI run of commit
-a3f8f81 on a clean clone (`bash .ci/run`, 2026-12-22, 68 minutes), one column a corner. The residue, loop, stress and
+37dd165 on a clean clone (`bash .ci/run`, 2026-12-22, 35 minutes), one column a corner. The residue, loop, stress and
 adc benches simulate the stage-1 core as extracted from its layout (section 5); the other cells are
-schematic, with junction areas and estimated wire and plate loads.
+schematic, with junction areas and estimated wire and plate loads. The adc, loop and stress
+figures equal those of the CI run of commit a3f8f81 in every printed digit; the residue and startup
+figures moved with the rest of the converter's clock load that those two benches now carry.
 
 | Row (bench) | Limit | tt_027C_1v80 | ss_n40C_1v71 | ss_085C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
@@ -72,16 +74,16 @@ schematic, with junction areas and estimated wire and plate loads.
 | Ge1 / Be1 (adc) | | 1.9621 / -0.0116 | 1.9764 / -0.0104 | 1.9700 / -0.0134 | 1.9342 / -0.0064 |
 | Ge2 / Be2 (adc) | | 1.9612 / -0.0143 | 1.9727 / +0.0061 | 1.9740 / -0.0205 | 1.9363 / -0.0120 |
 | shared G of stages 3 to 11 (adc) | | 1.9878 | 1.9940 | 1.9920 | 1.9878 |
-| residue_err: fit error (residue, extracted core) | <= 0.5 LSB (stretch 0.25) | 0.068 | 0.071 | 0.082 | 0.067 |
-| fitted g / b of stage 1 (residue, extracted core) | goal: one sign, \|b\| >= 0.005 | 1.9629 / -0.0157 | 1.9764 / -0.0097 | 1.9727 / -0.0175 | 1.9349 / -0.0106 |
-| fitted g2 / b2 of stage 2 over the residue bench's +/-0.25 V swing (residue) | | 1.9623 / -0.0108 | 1.9761 / -0.0072 | 1.9715 / -0.0139 | 1.9363 / -0.0070 |
+| residue_err: fit error (residue, extracted core) | <= 0.5 LSB (stretch 0.25) | 0.067 | 0.074 | 0.093 | 0.062 |
+| fitted g / b of stage 1 (residue, extracted core) | goal: one sign, \|b\| >= 0.005 | 1.9628 / -0.0155 | 1.9763 / -0.0099 | 1.9726 / -0.0176 | 1.9348 / -0.0108 |
+| fitted g2 / b2 of stage 2 over the residue bench's +/-0.25 V swing (residue) | | 1.9622 / -0.0099 | 1.9763 / -0.0057 | 1.9713 / -0.0133 | 1.9365 / -0.0061 |
 | largest stage-1 residue (residue, printed only) | back end's range 500 mV | 368 mV | 371 mV | 369 mV | 363 mV |
-| residue_err_mismatch: worst of 8 seeds at tt (residue, extracted core, OTA mismatch scaled by its fingers) | <= 0.5 LSB | 0.143 (seed 4); fitted stage offset -31.3 to +21.7 mV, largest residue 372 to 422 mV over the seeds (16 seeds outside CI: sigma 16.1 mV, open) | | | |
+| residue_err_mismatch: worst of 8 seeds at tt (residue, extracted core, OTA mismatch scaled by its fingers) | <= 0.5 LSB | 0.137 (seed 4); fitted stage offset -31.3 to +21.8 mV, largest residue 372 to 422 mV over the seeds (16 seeds outside CI: sigma 16.1 mV, open) | | | |
 | pm_stage1 / pm_stage2 / pm_backend (loop) | >= 60 deg | 96.7 / 102.1 / 106.3 | 97.4 / 102.9 / 108.2 | 99.2 / 105.9 / 113.0 | 95.4 / 99.2 / 100.3 |
 | pm_cmfb (loop) | >= 45 deg | 95.1 | 94.7 | 95.6 | 95.4 |
 | stage-1 loop gain at DC / unity-gain frequency (loop) | | 35.2 dB / 68 MHz | 39.7 dB / 68 MHz | 38.3 dB / 55 MHz | 29.9 dB / 88 MHz |
 | largest bias branch error against its mirror's count of input-diode units (loop) | | 1.6 % | 4.0 % | 2.8 % | 3.0 % |
-| startup: settling after a 1 us supply ramp (startup) | <= 2 us | 0.2 | 0.3 | 0.2 | 0.1 |
+| startup: settling after a 1 us supply ramp (startup) | <= 2 us | 0.2 | 0.35 | 0.25 | 0.1 |
 | stress: largest thin-oxide \|Vgs\|, \|Vgd\| or \|Vds\| (stress; project row) | <= 1.98 V | 1.891 | 1.807 | 1.806 | 1.976 |
 
 The SNDR of an ideal 10-bit converter sampling this 64-sample record is printed as sndr_ideal
@@ -89,11 +91,11 @@ The SNDR of an ideal 10-bit converter sampling this 64-sample record is printed 
 through its own calibration DAC with forced decisions, against 0.65 V of the opposite sign on the
 input pins; the calibration engine RTL that will do this on chip is not built yet. Each is solved from
 one short record, so it moves in steps of the back end's raw code, and Be in steps that are seven
-times coarser. Be1 lies within 0.0042 of the residue bench's b at every corner; Be2 lies up to 0.015
+times coarser. Be1 lies within 0.0044 of the residue bench's b at every corner; Be2 lies up to 0.015
 from stage 2's b2 of `make residue2`, and even takes the wrong sign at ss_n40C_1v71. The converged
 reference (`make adc-reference`, section 2.2) puts the deck's own numerical uncertainty on Be at
 0.002, so what remains is the records' quantisation; it stands open in `signoff/pending`. The
-unrounded SFDR at ss_085C_1v71 is set by the third harmonic, which the 0.0041 between Be1 and the
+unrounded SFDR at ss_085C_1v71 is set by the third harmonic, which the 0.0042 between Be1 and the
 fitted b there predicts. The uncalibrated SNDR takes G = 2 and B = 0 for every stage. Power is stated
 at tt_027C_1v80 only; the other corners are printed for reference. The stage-2 bias set runs at
 24 uA a finger since the CI run of commit cfee568, which added 0.08 mW at tt_027C_1v80.
@@ -215,30 +217,34 @@ G/B fit (`gbfit.py`), the calibration solve that the adc bench uses until the RT
 (`engine.py`) and the reconstruction of the output code from the raw bits (`pipeline.py`). Each has unit tests in
 `tests/`. Planted faults are patches in `tests/faults/`, applied by signoff to a copy.
 
-The table below gives each bench's wall time per corner in the CI run of commit a3f8f81 on a clean clone
-(from the times at which each run folder's first and last files were written). Every bench shares the 8
-cores with the others, ngspice on one thread. The converter's decks take at most one slot a core, and
-the slot pool starts the longest deck first over every corner (`benches/adc_run.py`), so the fast
-corner, which settles last, finds its slots kept. The configurations run side by side with up to nine
-and four benches at once, and the stage-1 core's configuration runs the thin-oxide fault beside the
-converter's decks. The budgets are the architecture's section 4.
+The table below gives each bench's wall time per corner in the CI run of commit 37dd165 on a clean clone
+(from the start of signoff's command to the last write of its log; the adc bench's time includes its
+decks' waits for a core). Every bench runs ngspice on one thread. The configurations run side by side,
+the converter's with up to seven benches at once (four of them the adc corners) and the stage-1 core's
+with one. The converter's calibration and sine decks start only on a core that no other ngspice holds,
+longest deck first over every corner (`benches/adc_run.py`), so the fast corner, which settles last,
+finds its cores kept, and no two simulators share a core: the same decks shared among seventeen at
+once took 30 % more CPU than eight at a time (design notes). The budgets are the architecture's
+section 4.
 
 | Bench | Budget per corner | tt_027C_1v80 | ss_n40C_1v71 | ss_085C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| adc (settle, then four decks as slots free) | 15 min | 67.5 min | 67.3 min | 63.4 min | 61.6 min |
-| residue, converter configuration (8 seeds at tt: 13 to 16 min each) | 2 min | 12.5 min | 13.3 min | 12.3 min | 22.4 min |
-| residue, stage-1 core configuration | 2 min | 12.2 min | 13.7 min | 12.1 min | 21.1 min |
-| loop | 2 min | 1.7 min | 1.6 min | 2.1 min | 2.4 min |
-| startup | 2 min | 12.3 min | 12.8 min | 11.6 min | 15.1 min |
-| stress | 2 min | 2.7 min | 2.9 min | 2.8 min | 3.3 min |
+| adc (settle, then four decks as cores free) | 15 min | 35.2 min | 34.3 min | 33.8 min | 21.6 min |
+| residue, converter configuration (8 seeds at tt: 3.1 to 4.4 min each) | 2 min | 2.9 min | 3.6 min | 3.1 min | 5.2 min |
+| residue, stage-1 core configuration | 2 min | 3.3 min | 7.3 min | 3.2 min | 4.9 min |
+| residue, thin-oxide fault of the stage-1 core configuration | 2 min | 7.5 min | 3.9 min | 4.1 min | 8.0 min |
+| loop | 2 min | 0.6 min | 0.5 min | 0.5 min | 0.5 min |
+| startup | 2 min | 2.9 min | 2.7 min | 2.6 min | 3.5 min |
+| stress | 2 min | 0.7 min | 0.6 min | 0.7 min | 0.9 min |
 
-The whole CI run took 68 minutes, the planted faults included (88 minutes in the CI run of commit
-cfee568, when the fault ran after every bench and the fast corner's decks waited behind the other
-corners'), and ended with SIGNOFF PASS for the stage-1 core and SIGNOFF OPEN for the converter, every
-failed item on `signoff/pending`. The four converter corners now end within six minutes of each other,
-so the run is bound by the CPU of all its benches on eight cores. Uncontended, a fast-corner deck of
-42 cycles takes about 27 minutes. The budgets, and the 60 minutes asked of the whole run, stand open
-in `signoff/pending`; the limits in the configurations are time-outs with room over these times.
+The whole CI run took 35 minutes, the planted faults included (68 minutes in the CI run of commit
+a3f8f81, when the two configurations ran up to thirteen benches beside eight converter decks), and
+ended with SIGNOFF PASS for the stage-1 core and SIGNOFF OPEN for the converter, every failed item on
+`signoff/pending`. The stage-1 core's configuration ended after 31 minutes. Alone, the adc bench takes
+10 minutes at tt_027C_1v80 (run adc_tt of the design notes). The fast corner's decks now run first and
+end after 22 minutes; the other corners' decks wait for them and for the short benches. The run-time
+budgets of section 4 stand open in `signoff/pending`; the limits in the configurations are time-outs
+with room over these times.
 
 ## 5 Stage-1 core layout
 
@@ -258,7 +264,7 @@ pin and pinb buses, because the buses' coupling took the boost switch's gate 1.9
 the first turn-on at ff_n40C_1v89 (design notes). The extracted summing nodes carry about 120 fF each,
 the boost top plates 35 fF. Extraction moves stage 1's g down by 0.0026 to 0.0057, its b by -0.0019 to
 -0.0040 and its offset by -0.12 to -0.20 mV (section 2.1, CI run of commit cfee568); the extracted fit
-error is 0.067 to 0.082 LSB in the CI run of commit a3f8f81, within the 0.25 LSB goal.
+error is 0.062 to 0.093 LSB in the CI run of commit 37dd165, within the 0.25 LSB goal.
 
 ## 6 Status
 
@@ -267,8 +273,8 @@ in `doc/design_notes.rst`. The calibration engine RTL, the real-number model, th
 rows, the logic bench, the flow and the datasheet are not built yet; they, and every locked row they
 serve, stand in `signoff/pending`. So do the open figures of this circuit: the stage-1 offset under
 mismatch (up to 31.3 mV over 8 seeds), the calibration records' quantisation of Be, the back end's
-common mode after power-up at ff_n40C_1v89, the unrounded SFDR goal at ss_085C_1v71, the benches'
-run-time budgets and the CI time.
+common mode after power-up at ff_n40C_1v89, the unrounded SFDR goal at ss_085C_1v71 and the benches'
+run-time budgets. The whole CI run takes 35 minutes (CI run of commit 37dd165).
 
 ## 7 Tools
 
