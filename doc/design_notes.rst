@@ -620,3 +620,38 @@ ff_n40C_1v89, g by 1e-4 and b by at most 3e-4 (against the CI run of commit
 a3f8f81). On 1.5 us copies of the residue deck (runs prof tt and prof ff) the
 lumps cut the Newton iterations by 20 % at ff_n40C_1v89 and added 5.5 % at
 tt_027C_1v80.
+
+Eight rotations in the calibration records
+------------------------------------------
+
+Be is solved from single records, and in the CI run of commit 37dd165 Be1
+lay 0.0005 to 0.0044 from the residue bench's b over the corners (0.0042 at
+ss_085C_1v71, where the unrounded SFDR misses its 72 dB goal). A trial took
+the rotation pair of all eight units instead of unit 0 alone in both
+calibration decks (run adc_rot_ss085, ``signoff sim`` of the adc bench at
+ss_085C_1v71): Be1 moved from -0.0134 to -0.0143 (0.0032 from the fit
+-0.0176), the SNDR from 59.80 to 60.16 dB and the unrounded SFDR from 70.87 to
+71.75 dB, still under the goal, and Be2 did not move in its sixth digit. In a
+transient without noise the eight rotations meet near-equal units, so the back
+end gives them the same codes and the average removes little of the
+quantisation. The calibration decks grew from 32 and 28 to 47 and 42 cycles,
+about a fifth more of the adc bench's CPU, and the trial was not kept.
+
+Back-end common mode over VCM
+-----------------------------
+
+``make powerup`` left stages 3 to 11 at 26 to 33 mV over VCM at
+ff_n40C_1v89. The settle snapshots of the CI run of commit 37dd165 show the
+same in the settled converter at every corner: 3 ns before a rising CLK, at
+the end of the odd stages' amplifying phase, stages 3 to 11 sit 11 to 13 mV
+over VCM at ss_n40C_1v71, 20 to 23 mV at tt_027C_1v80 and 22 to 25 mV at
+ff_n40C_1v89, while each back-end vcmfb lies within 4 mV of the tail bias
+vbn that the refresh capacitors take as reference. The loads and the tail are
+therefore balanced, and the offset is not a current error that the CMFB's
+quarter of the tail has to make up. Copies of the tt_027C_1v80 settle deck
+with the back-end OTA edited (runs cmdiag A to C) gave +20 to +23 mV as
+drawn, +12 to +15 mV with refresh switches of 0.42 um instead of 1 um, and
++16 to +20 mV with refresh capacitors of twice the area: the refresh switches'
+charge carries about a third of the offset. Neither change was kept, since
+each moves every back-end figure, and the rest of the offset has not been
+traced.
