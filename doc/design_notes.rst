@@ -605,6 +605,13 @@ two seconds, since signoff starts its next short bench at once), the guess and
 settle decks excepted, and the configurations run with fewer benches at once
 (the converter's with seven, four of them the adc corners, the stage-1 core's
 with one), so that the short benches and the decks never share cores.
+The CI runs of commits 37dd165 and 2f4a785 took 35 and 33 minutes against 68,
+with every figure as before where the circuit and benches had not changed
+(the raw bits of the four tt_027C_1v80 decks of run adc_tt were identical
+before and after the change). The fast corner's decks now end after about 20
+minutes and the other corners' after about 33. The stage-1 core's
+configuration still runs two residue decks at a time beside the converter's
+decks, so those share cores for a while and take up to 8.6 minutes.
 
 Clock generator unloaded in the residue and startup benches
 -----------------------------------------------------------

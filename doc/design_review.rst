@@ -91,7 +91,7 @@ CI run. Each status names the run it comes from.
        generator's edges cost about 30 % of the adc deck's Newton iterations
        and fast edges in every stage the rest. Tabled in the README; the
        budgets stand in ``signoff/pending`` (cpu_adc, cpu_short). The CI
-       run of commit a3f8f81 took 68 minutes.
+       run of commit a3f8f81 took 68 minutes, that of commit 2f4a785 33.
    * - C1
      - Calibration controls move about 1 ns after rising CLK, which is also
        where stage 2 ends its sampling, so its level or forced decision can
@@ -142,7 +142,7 @@ yet, and stand in ``signoff/pending``. P1 merged with L13 and L14.
      - Two-step turn-on: xmd holds the plate at ground for about 0.6 ns,
        then xmj and xmq tie it to the input; 10 fF on ctl.
      - ``stress`` bench, a row of the project's configuration at 1.98 V,
-       every corner: met at all four in the CI run of commit a3f8f81 (1.891,
+       every corner: met at all four in the CI runs of commits a3f8f81 and 2f4a785 (1.891,
        1.807, 1.806 and 1.976 V), after the forcing latches of the sub-ADC
        were loaded and their stack nodes tied (design notes).
    * - L2
@@ -182,7 +182,7 @@ yet, and stand in ``signoff/pending``. P1 merged with L13 and L14.
        copy over a triode device.
      - loop bench prints each branch current's error at every corner:
        against its set's count of input-diode units, largest error 1.6 to
-       4.0 % at the four corners in the CI run of commit a3f8f81 (4.8 % at
+       4.0 % at the four corners in the CI runs of commits a3f8f81 and 2f4a785 (4.8 % at
        the crossing ff_085C_1v71).
    * - L7
      - Start-up was shown for stage 1 into an ideal capacitor; the adc
@@ -224,9 +224,10 @@ yet, and stand in ``signoff/pending``. P1 merged with L13 and L14.
      - medium
      - The adc bench runs its work as decks side by side from one settle
        snapshot; clock drivers sized to the load.
-     - CI time in the README: 68 minutes for the whole CI run of commit
-       a3f8f81, the adc bench 62 to 68 minutes a corner; the run-time
-       budgets stand open in ``signoff/pending``.
+     - CI time in the README: 33 minutes for the whole CI run of commit
+       2f4a785 (68 for commit a3f8f81), the adc bench 20 to 34 minutes a
+       corner, its decks only on cores that no other simulator holds; the
+       run-time budgets stand open in ``signoff/pending``.
    * - L13
      - The stage-1 and stage-2 amplifiers were too strong for the
        calibration (b of -0.0001 to -0.0008).
@@ -234,7 +235,7 @@ yet, and stand in ``signoff/pending``. P1 merged with L13 and L14.
      - ota_weak: loop gain 30 to 39 dB, nmos cascode gate from a replica on
        VREFN.
      - residue prints g and b of stage 1 at every corner, ``make
-       residue2`` stage 2's over its full swing: stage 1 g 1.935 to 1.976 and b -0.0097 to -0.0175 at the four corners (extracted, CI run of commit a3f8f81); stage 2 b2 -0.0057 to -0.0187 (``doc/residue2.txt``) with its bias set at 24 uA a finger; uncalibrated and calibrated SNDR side by side in the README.
+       residue2`` stage 2's over its full swing: stage 1 g 1.935 to 1.976 and b -0.0099 to -0.0176 at the four corners (extracted, CI run of commit 2f4a785); stage 2 b2 -0.0057 to -0.0187 (``doc/residue2.txt``) with its bias set at 24 uA a finger; uncalibrated and calibrated SNDR side by side in the README.
    * - L15
      - A forced decision was beaten by an input beyond full scale (the
        forcing moved the threshold pins).
@@ -242,7 +243,7 @@ yet, and stand in ``signoff/pending``. P1 merged with L13 and L14.
      - The sub-ADC forces after the comparators; the adc bench takes every
        calibration record against 0.65 V of the opposite sign on the pins.
      - adc at every corner in CI: a record whose forced decision did not
-       take fails the solve. Every calibration record held at the four corners in the CI run of commit a3f8f81.
+       take fails the solve. Every calibration record held at the four corners in the CI runs of commits a3f8f81 and 2f4a785.
    * - P3
      - A fault planted in the stage-1 schematic does nothing once the
        residue bench simulates the extracted core.
@@ -250,13 +251,14 @@ yet, and stand in ``signoff/pending``. P1 merged with L13 and L14.
      - thin_oxide_feedback_switch patches the layout script too and
        rebuilds the layout; the layout fault builds only the GDS.
      - Both faults in CI, now both in the stage-1 core's configuration:
-       both caught in the CI run of commit a3f8f81 (residue_err and LVS).
+       both caught in the CI runs of commits a3f8f81 and 2f4a785 (residue_err and LVS).
    * - P5
      - A deck holding the whole sine record takes 46 to 52 minutes at
        ff_n40C_1v89.
      - medium
      - The sine record in two decks, the calibration in two more, all from
        one snapshot; configurations side by side.
-     - CI time in the README: 68 minutes for the whole CI run of commit
-       a3f8f81, the adc bench 62 to 68 minutes a corner; the run-time
-       budgets stand open in ``signoff/pending``.
+     - CI time in the README: 33 minutes for the whole CI run of commit
+       2f4a785 (68 for commit a3f8f81), the adc bench 20 to 34 minutes a
+       corner, its decks only on cores that no other simulator holds; the
+       run-time budgets stand open in ``signoff/pending``.

@@ -57,7 +57,8 @@ The table below lists the cells in `ip/`.
 ## 2 Results
 
 The limits are the specification's. Every figure of the table below comes from the CI run of commit
-37dd165 on a clean clone (`bash .ci/run`, 2026-12-22, 35 minutes), one column a corner. The residue, loop, stress and
+2f4a785 on a clean clone (`bash .ci/run`, 2026-12-22, 33 minutes), one column a corner; the CI run of commit 37dd165
+gave every figure the same. The residue, loop, stress and
 adc benches simulate the stage-1 core as extracted from its layout (section 5); the other cells are
 schematic, with junction areas and estimated wire and plate loads. The adc, loop and stress
 figures equal those of the CI run of commit a3f8f81 in every printed digit; the residue and startup
@@ -217,7 +218,7 @@ G/B fit (`gbfit.py`), the calibration solve that the adc bench uses until the RT
 (`engine.py`) and the reconstruction of the output code from the raw bits (`pipeline.py`). Each has unit tests in
 `tests/`. Planted faults are patches in `tests/faults/`, applied by signoff to a copy.
 
-The table below gives each bench's wall time per corner in the CI run of commit 37dd165 on a clean clone
+The table below gives each bench's wall time per corner in the CI run of commit 2f4a785 on a clean clone
 (from the start of signoff's command to the last write of its log; the adc bench's time includes its
 decks' waits for a core). Every bench runs ngspice on one thread. The configurations run side by side,
 the converter's with up to seven benches at once (four of them the adc corners) and the stage-1 core's
@@ -229,20 +230,22 @@ section 4.
 
 | Bench | Budget per corner | tt_027C_1v80 | ss_n40C_1v71 | ss_085C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| adc (settle, then four decks as cores free) | 15 min | 35.2 min | 34.3 min | 33.8 min | 21.6 min |
-| residue, converter configuration (8 seeds at tt: 3.1 to 4.4 min each) | 2 min | 2.9 min | 3.6 min | 3.1 min | 5.2 min |
-| residue, stage-1 core configuration | 2 min | 3.3 min | 7.3 min | 3.2 min | 4.9 min |
-| residue, thin-oxide fault of the stage-1 core configuration | 2 min | 7.5 min | 3.9 min | 4.1 min | 8.0 min |
-| loop | 2 min | 0.6 min | 0.5 min | 0.5 min | 0.5 min |
-| startup | 2 min | 2.9 min | 2.7 min | 2.6 min | 3.5 min |
-| stress | 2 min | 0.7 min | 0.6 min | 0.7 min | 0.9 min |
+| adc (settle, then four decks as cores free) | 15 min | 33.6 min | 32.7 min | 33.1 min | 20.3 min |
+| residue, converter configuration (8 seeds at tt: 2.8 to 3.9 min each) | 2 min | 3.6 min | 4.1 min | 3.5 min | 4.2 min |
+| residue, stage-1 core configuration | 2 min | 3.5 min | 6.8 min | 3.2 min | 8.1 min |
+| residue, thin-oxide fault of the stage-1 core configuration | 2 min | 2.9 min | 6.1 min | 3.1 min | 8.6 min |
+| loop | 2 min | 0.4 min | 0.4 min | 0.4 min | 0.5 min |
+| startup | 2 min | 2.5 min | 2.6 min | 2.4 min | 2.7 min |
+| stress | 2 min | 0.5 min | 0.4 min | 0.6 min | 0.7 min |
 
-The whole CI run took 35 minutes, the planted faults included (68 minutes in the CI run of commit
+The whole CI run took 33 minutes, the planted faults included (35 minutes in the CI run of commit
+37dd165 and 68 minutes in that of commit
 a3f8f81, when the two configurations ran up to thirteen benches beside eight converter decks), and
 ended with SIGNOFF PASS for the stage-1 core and SIGNOFF OPEN for the converter, every failed item on
-`signoff/pending`. The stage-1 core's configuration ended after 31 minutes. Alone, the adc bench takes
+`signoff/pending`. The stage-1 core's configuration ended after 30 minutes; its residue runs, two at a
+time beside the converter's decks, share cores with them, which stretches the slowest to 8 minutes. Alone, the adc bench takes
 10 minutes at tt_027C_1v80 (run adc_tt of the design notes). The fast corner's decks now run first and
-end after 22 minutes; the other corners' decks wait for them and for the short benches. The run-time
+end after 20 minutes; the other corners' decks wait for them and for the short benches. The run-time
 budgets of section 4 stand open in `signoff/pending`; the limits in the configurations are time-outs
 with room over these times.
 
@@ -264,7 +267,7 @@ pin and pinb buses, because the buses' coupling took the boost switch's gate 1.9
 the first turn-on at ff_n40C_1v89 (design notes). The extracted summing nodes carry about 120 fF each,
 the boost top plates 35 fF. Extraction moves stage 1's g down by 0.0026 to 0.0057, its b by -0.0019 to
 -0.0040 and its offset by -0.12 to -0.20 mV (section 2.1, CI run of commit cfee568); the extracted fit
-error is 0.062 to 0.093 LSB in the CI run of commit 37dd165, within the 0.25 LSB goal.
+error is 0.062 to 0.093 LSB in the CI run of commit 2f4a785, within the 0.25 LSB goal.
 
 ## 6 Status
 
@@ -274,7 +277,7 @@ rows, the logic bench, the flow and the datasheet are not built yet; they, and e
 serve, stand in `signoff/pending`. So do the open figures of this circuit: the stage-1 offset under
 mismatch (up to 31.3 mV over 8 seeds), the calibration records' quantisation of Be, the back end's
 common mode after power-up at ff_n40C_1v89, the unrounded SFDR goal at ss_085C_1v71 and the benches'
-run-time budgets. The whole CI run takes 35 minutes (CI run of commit 37dd165).
+run-time budgets. The whole CI run takes 33 minutes (CI run of commit 2f4a785).
 
 ## 7 Tools
 
