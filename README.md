@@ -197,10 +197,10 @@ plain ngspice decks in `benches/`, and adc is a command bench (`benches/adc_run.
 | Bench | What it runs | Rows |
 |---|---|---|
 | adc | whole converter: a settle deck to a snapshot, then four decks side by side from it (stage-3 and stage-2 calibration; stage-1 calibration; two halves of 64 samples of 9.6875 MHz at -1 dBFS, each led in by two stage-1 calibration conversions) | function_tt, function, power, function_stretch, sfdr_unrounded_stretch |
-| residue | stage 1 loaded by the stage-2 core and its sub-ADC, 64 levels over +/-0.875 of full scale, G/B fit | residue_err, residue_err_mismatch, residue_err_stretch, and mdac1_core's extracted row |
+| residue | stage 1 loaded by the stage-2 core and its sub-ADC, the other stages' clock load lumped (`benches/clock_load.spice`), 64 levels over +/-0.875 of full scale, G/B fit | residue_err, residue_err_mismatch, residue_err_stretch, and mdac1_core's extracted row |
 | loop | loop gains by Tian's method with the switches held at their amplifying levels, each loaded by the next stage's sub-ADC; bias branch currents | pm_stage1, pm_stage2, pm_backend, pm_cmfb |
-| startup | 1 us supply ramp on bias, clkgen, stage 1 and the stage-2 core with its sub-ADC | startup |
-| stress | stage 1 converting a full-scale 9.7 MHz input into stage 2 for 210 ns; largest \|Vgs\|, \|Vgd\| and \|Vds\| of every thin-oxide device in the stage-1 core, the sub-ADCs of stages 1 and 2 and the clock generator | stress (project row, 1.98 V) |
+| startup | 1 us supply ramp on bias, clkgen, stage 1 and the stage-2 core with its sub-ADC, the other stages' clock load lumped | startup |
+| stress | stage 1 converting a full-scale 9.7 MHz input into stage 2 for 210 ns, the other stages' clock load lumped; largest \|Vgs\|, \|Vgd\| and \|Vds\| of every thin-oxide device in the stage-1 core, the sub-ADCs of stages 1 and 2 and the clock generator | stress (project row, 1.98 V) |
 | sampling | stage-1 front end from the bench source to the held charge (`make sampling`) | none locked |
 | sacomp | the sub-ADC with its stage-1 loads, staircases about both thresholds at common modes of 0.8, 0.9 and 1.0 V, forced decisions against +/-0.65 V on the pins, 16 seeds at ss_n40C_1v71 (`make sacomp`) | none locked |
 | residue2 | stage 2 over its full swing into the stage-3 load (`make residue2`) | none locked |
