@@ -575,8 +575,14 @@ seeds16; the fit read 15 of its 16 samples) gave
 -23.7 to +24.1 mV with a sigma of 12.3 mV. The two sigmas differ by no more
 than sixteen draws explain (variance ratio 1.7, about 15 % by chance), so the
 narrow spread of commit cfee568 was a low draw of eight seeds and the offset is
-about 12 to 16 mV sigma in both netlists. Which devices carry it has not been
-split out. The fitted b spread from -0.047 to -0.0063 over the present
+about 12 to 16 mV sigma in both netlists. A copy of the residue bench that
+also wrote the stage-1 OTA's summing nodes (run resvos, the same 8 seeds at
+tt_027C_1v80, figures equal to CI) shows where it sits: fitted at zero output,
+the summing nodes differ by -20.4 to +29.0 mV over the seeds, and the stage
+offset is -1.07 times that difference with a correlation of 1.000. The offset
+is therefore the OTA's input-referred offset seen through the stage's feedback
+factor; whether the input pair (six fingers of 1.33 by 0.15 um a side in
+stage 1) or the loads carry most of it has not been split out. The fitted b spread from -0.047 to -0.0063 over the present
 netlist's seeds and the fit error stays at 0.146 LSB at most. The
 Python engine keeps Ge within 2e-3 up to +/-12 mV, but at -32 mV its Ge2 lies
 3.9e-3 off, which stands as a listed miss of its tests.
