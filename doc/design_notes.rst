@@ -664,7 +664,7 @@ therefore balanced, and the offset is not a current error that the CMFB's
 quarter of the tail has to make up. Copies of the tt_027C_1v80 settle deck
 with the back-end OTA edited (runs cmdiag A to C) gave +20 to +23 mV as
 drawn, +12 to +15 mV with refresh switches of 0.42 um instead of 1 um, and
-+16 to +20 mV with refresh capacitors of twice the area: the refresh switches'
-charge carries about a third of the offset. Neither change was kept, since
-each moves every back-end figure, and the rest of the offset has not been
-traced.
++16 to +20 mV with refresh capacitors of twice the area, and +10 to +13 mV
+with both (run cmdiag D): the refresh switches' charge carries about half of
+the offset. No change was kept, since each moves every back-end figure, and
+the rest of the offset has not been traced.
