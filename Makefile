@@ -24,6 +24,9 @@ layout: layout-gds
 	$(PYTHON) layout/merge_fingers.py build/extracted/mdac1_core.spice build/layout/mdac1_core.merged.spice
 
 # Both configurations side by side; each log ends in its own verdict line.
+# Seven benches at once for the converter (four of them the adc corners, whose
+# decks start only on free cores) and one for the stage-1 core, so that the
+# simulators seldom share the 8 cores.
 signoff: layout
 	mkdir -p build
 	rm -rf build/adc_slots
