@@ -25,8 +25,9 @@ layout: layout-gds
 
 # Both configurations side by side; each log ends in its own verdict line.
 # Seven benches at once for the converter (four of them the adc corners, whose
-# decks start only on free cores) and one for the stage-1 core, so that the
-# simulators seldom share the 8 cores.
+# decks start only on free cores) and -j 1 for the stage-1 core (whose residue
+# runs still went two at a time in CI), so that the simulators seldom share the
+# 8 cores.
 signoff: layout
 	mkdir -p build
 	rm -rf build/adc_slots
