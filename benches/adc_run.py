@@ -288,9 +288,19 @@ class SlotPool:
     def take(self, cost=None):
         """A lock held while one deck runs, or None. A calibration or sine
         deck starts only on a core that no other simulator holds, so that the
-        decks and the short benches never share cores; a deck without a cost
+        decks seldom share cores with the short benches; a deck without a cost
         (guess and settle, which every other deck of the corner waits for)
-        takes any free slot."""
+        takes any free slot. The cores are counted before any slot is locked,
+        so that waiting for a core to stay free holds no other corner back."""
+        if cost is not None:
+            # signoff starts its next short bench within moments of the last
+            # one's end: a core counts as free only if it stays free
+            cores = free_cores(running_simulators())
+            if cores > 0:
+                time.sleep(SETTLE_SECONDS)
+                cores = min(cores, free_cores(running_simulators()))
+            if cores == 0:
+                return None
         handles = []
         for number in range(slot_count()):
             handle = open(SLOTS / f"slot{number}", "w")
@@ -299,16 +309,7 @@ class SlotPool:
                 handles.append(handle)
             except BlockingIOError:
                 handle.close()
-        if cost is None:
-            free = len(handles)
-        else:
-            # signoff starts its next short bench within moments of the last
-            # one's end: a core counts as free only if it stays free
-            free = min(len(handles), free_cores(running_simulators()))
-            if free > 0:
-                time.sleep(SETTLE_SECONDS)
-                free = min(free, free_cores(running_simulators()))
-        if handles and (cost is None or may_start(cost, free, self.waiting_elsewhere())):
+        if handles and (cost is None or may_start(cost, min(len(handles), cores), self.waiting_elsewhere())):
             slot = handles.pop(0)
         else:
             slot = None

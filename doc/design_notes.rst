@@ -610,7 +610,10 @@ that no other ngspice holds (counted from the process table, a core free for
 two seconds, since signoff starts its next short bench at once), the guess and
 settle decks excepted, and the configurations run with fewer benches at once
 (the converter's with seven, four of them the adc corners, the stage-1 core's
-with one), so that the short benches and the decks never share cores.
+with one), so that the short benches and the decks seldom share cores (a
+short bench that signoff starts after a deck has taken the last free core
+still shares one). The pool counts the cores before it locks a slot, so a
+corner that waits for a core to stay free holds no slot from the others.
 The CI runs of commits 37dd165 and 2f4a785 took 35 and 33 minutes against 68,
 with every figure as before where the circuit and benches had not changed
 (the raw bits of the four tt_027C_1v80 decks of run adc_tt were identical

@@ -224,7 +224,7 @@ decks' waits for a core). Every bench runs ngspice on one thread. The configurat
 the converter's with up to seven benches at once (four of them the adc corners) and the stage-1 core's
 with one. The converter's calibration and sine decks start only on a core that no other ngspice holds,
 longest deck first over every corner (`benches/adc_run.py`), so the fast corner, which settles last,
-finds its cores kept, and no two simulators share a core: the same decks shared among seventeen at
+finds its cores kept, and the decks seldom share a core with the short benches: the same decks shared among seventeen at
 once took 30 % more CPU than eight at a time (design notes). The budgets are the architecture's
 section 4.
 
