@@ -592,7 +592,8 @@ CI scheduling over the cores
 
 The CI run of commit a3f8f81 took 68 minutes, although the work of its
 benches, timed one at a time, is far less: a tt_027C_1v80 residue run takes
-about 2.4 minutes alone and 12.5 minutes in that CI run, and the adc bench at
+about 2.4 minutes alone (from a 1.5 us copy that took 62 s, scaled to the
+full deck) and took 12.5 minutes in that CI run, and the adc bench at
 tt_027C_1v80 took 10 minutes alone (run adc_tt, ``signoff sim`` of the adc
 bench, the four decks side by side) against 67.5 minutes in CI. Both
 configurations ran up to thirteen benches and eight converter decks at once on
