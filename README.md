@@ -277,7 +277,9 @@ rows, the logic bench, the flow and the datasheet are not built yet; they, and e
 serve, stand in `signoff/pending`. So do the open figures of this circuit: the stage-1 offset under
 mismatch (up to 31.3 mV over 8 seeds), the calibration records' quantisation of Be, the back end's
 common mode after power-up at ff_n40C_1v89, the unrounded SFDR goal at ss_085C_1v71 and the benches'
-run-time budgets. The whole CI run takes 33 minutes (CI run of commit 2f4a785).
+run-time budgets. The whole CI run took 33 minutes (CI run of commit 2f4a785) and 37 minutes
+after the slot pool was changed to count the cores before it locks a slot (CI run of commit f7524cd,
+every figure the same).
 
 ## 7 Tools
 
