@@ -617,8 +617,8 @@ still shares one). The pool counts the cores before it locks a slot, so a
 corner that waits for a core to stay free holds no slot from the others.
 With that change the CI run of commit f7524cd took 37 minutes, every figure
 the same; the adc bench took 36.8, 36.9, 36.7 and 22.7 minutes at the four
-corners, against 33.6, 32.7, 33.1 and 20.3 before, within the spread of
-runs that share eight cores, which was not measured.
+corners, against 33.6, 32.7, 33.1 and 20.3 before. Whether those few minutes
+come from the change or from the spread between runs was not measured.
 The CI runs of commits 37dd165 and 2f4a785 took 35 and 33 minutes against 68,
 with every figure as before where the circuit and benches had not changed
 (the raw bits of the four tt_027C_1v80 decks of run adc_tt were identical
