@@ -262,3 +262,9 @@ yet, and stand in ``signoff/pending``. P1 merged with L13 and L14.
        2f4a785 (68 for commit a3f8f81), the adc bench 20 to 34 minutes a
        corner, its decks only on cores that no other simulator holds; the
        run-time budgets stand open in ``signoff/pending``.
+   * - D1
+     - The README gave noiseless SNDR, steady-conversion stress and
+       rising-staircase residue figures without those conditions.
+     - low
+     - Sections 2, 4 and 5 now state each condition.
+     - No new run; the clock restart stands open in ``signoff/pending``.

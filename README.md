@@ -57,7 +57,9 @@ The table below lists the cells in `ip/`.
 ## 2 Results
 
 The limits are the specification's. Every figure of the table below comes from the CI run of commit
-2f4a785 on a clean clone (`bash .ci/run`, 2026-12-22, 33 minutes), one column a corner; the CI run of commit 37dd165
+2f4a785 on a clean clone (`bash .ci/run`, 2026-12-22, 33 minutes), one column a corner, and the
+converter's SNDR and SFDR among them come from noiseless transients. They hold no kT/C or amplifier
+noise, which only the model's sndr row (not built yet) will add. The CI run of commit 37dd165
 gave every figure the same. The residue, loop, stress and
 adc benches simulate the stage-1 core as extracted from its layout (section 5); the other cells are
 schematic, with junction areas and estimated wire and plate loads. The adc, loop and stress
@@ -75,7 +77,7 @@ figures moved with the rest of the converter's clock load that those two benches
 | Ge1 / Be1 (adc) | | 1.9621 / -0.0116 | 1.9764 / -0.0104 | 1.9700 / -0.0134 | 1.9342 / -0.0064 |
 | Ge2 / Be2 (adc) | | 1.9612 / -0.0143 | 1.9727 / +0.0061 | 1.9740 / -0.0205 | 1.9363 / -0.0120 |
 | shared G of stages 3 to 11 (adc) | | 1.9878 | 1.9940 | 1.9920 | 1.9878 |
-| residue_err: fit error (residue, extracted core) | <= 0.5 LSB (stretch 0.25) | 0.067 | 0.074 | 0.093 | 0.062 |
+| residue_err: fit error over a rising staircase (residue, extracted core) | <= 0.5 LSB (stretch 0.25) | 0.067 | 0.074 | 0.093 | 0.062 |
 | fitted g / b of stage 1 (residue, extracted core) | goal: one sign, \|b\| >= 0.005 | 1.9628 / -0.0155 | 1.9763 / -0.0099 | 1.9726 / -0.0176 | 1.9348 / -0.0108 |
 | fitted g2 / b2 of stage 2 over the residue bench's +/-0.25 V swing (residue) | | 1.9622 / -0.0099 | 1.9763 / -0.0057 | 1.9713 / -0.0133 | 1.9365 / -0.0061 |
 | largest stage-1 residue (residue, printed only) | back end's range 500 mV | 368 mV | 371 mV | 369 mV | 363 mV |
@@ -85,7 +87,7 @@ figures moved with the rest of the converter's clock load that those two benches
 | stage-1 loop gain at DC / unity-gain frequency (loop) | | 35.2 dB / 68 MHz | 39.7 dB / 68 MHz | 38.3 dB / 55 MHz | 29.9 dB / 88 MHz |
 | largest bias branch error against its mirror's count of input-diode units (loop) | | 1.6 % | 4.0 % | 2.8 % | 3.0 % |
 | startup: settling after a 1 us supply ramp (startup) | <= 2 us | 0.2 | 0.35 | 0.25 | 0.1 |
-| stress: largest thin-oxide \|Vgs\|, \|Vgd\| or \|Vds\| (stress; project row) | <= 1.98 V | 1.891 | 1.807 | 1.806 | 1.976 |
+| stress: largest thin-oxide \|Vgs\|, \|Vgd\| or \|Vds\| in steady conversion, not after a clock stop (stress; project row, section 5) | <= 1.98 V | 1.891 | 1.807 | 1.806 | 1.976 |
 
 The SNDR of an ideal 10-bit converter sampling this 64-sample record is printed as sndr_ideal
 (60.96 dB). Ge and Be are solved by the adc bench's post script from codes that the converter took
@@ -196,8 +198,8 @@ plain ngspice decks in `benches/`, and adc is a command bench (`benches/adc_run.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| adc | whole converter: a settle deck to a snapshot, then four decks side by side from it (stage-3 and stage-2 calibration; stage-1 calibration; two halves of 64 samples of 9.6875 MHz at -1 dBFS, each led in by two stage-1 calibration conversions) | function_tt, function, power, function_stretch, sfdr_unrounded_stretch |
-| residue | stage 1 loaded by the stage-2 core and its sub-ADC, the other stages' clock load lumped (`benches/clock_load.spice`), 64 levels over +/-0.875 of full scale, G/B fit | residue_err, residue_err_mismatch, residue_err_stretch, and mdac1_core's extracted row |
+| adc | whole converter: a settle deck to a snapshot, then four decks side by side from it (stage-3 and stage-2 calibration; stage-1 calibration; two halves of 64 samples of 9.6875 MHz at -1 dBFS, each led in by two stage-1 calibration conversions), noiseless transients with no kT/C or amplifier noise, which only the model's sndr row (not built yet) will add | function_tt, function, power, function_stretch, sfdr_unrounded_stretch |
+| residue | stage 1 loaded by the stage-2 core and its sub-ADC, the other stages' clock load lumped (`benches/clock_load.spice`), a rising staircase of 64 levels over +/-0.875 of full scale, G/B fit | residue_err, residue_err_mismatch, residue_err_stretch, and mdac1_core's extracted row |
 | loop | loop gains by Tian's method with the switches held at their amplifying levels, each loaded by the next stage's sub-ADC; bias branch currents | pm_stage1, pm_stage2, pm_backend, pm_cmfb |
 | startup | 1 us supply ramp on bias, clkgen, stage 1 and the stage-2 core with its sub-ADC, the other stages' clock load lumped | startup |
 | stress | stage 1 converting a full-scale 9.7 MHz input into stage 2 for 210 ns, the other stages' clock load lumped; largest \|Vgs\|, \|Vgd\| and \|Vds\| of every thin-oxide device in the stage-1 core, the sub-ADCs of stages 1 and 2 and the clock generator | stress (project row, 1.98 V) |
@@ -264,7 +266,14 @@ parallel fingers merged (`layout/merge_fingers.py`) before simulation; junction 
 The drawn core passes DRC in KLayout and Magic and matches its schematic in LVS (`signoff run
 signoff/mdac1_core.toml`); it covers 24779 um2. The boost rows keep two free tracks on each side of the
 pin and pinb buses, because the buses' coupling took the boost switch's gate 1.995 V from its source at
-the first turn-on at ff_n40C_1v89 (design notes). The extracted summing nodes carry about 120 fF each,
+the stress bench's first turn-on at ff_n40C_1v89 (design notes). With those tracks the core stays under
+1.98 V in steady conversion, which is all that the stress bench covers: its clock runs from its first
+edge with the stage outputs held near VCM. The first turn-on after the converter's clock has been
+stopped is not held. The stopped clock leaves the SC-CMFB unrefreshed, the stage-1 output common mode
+drifts up, and the first p1e pushes the floating bottom plates of the Cf units over the supply while
+the input switches' boosted gates are still low. That takes a stage-1 unit input switch past 1.98 V
+at ss_n40C_1v71 and the boost recharge device past it at ff_n40C_1v89. No bench of the project runs a
+clock restart; the case stands open in `signoff/pending`. The extracted summing nodes carry about 120 fF each,
 the boost top plates 35 fF. Extraction moves stage 1's g down by 0.0026 to 0.0057, its b by -0.0019 to
 -0.0040 and its offset by -0.12 to -0.20 mV (section 2.1, CI run of commit cfee568); the extracted fit
 error is 0.062 to 0.093 LSB in the CI run of commit 2f4a785, within the 0.25 LSB goal.
@@ -276,8 +285,8 @@ in `doc/design_notes.rst`. The calibration engine RTL, the real-number model, th
 rows, the logic bench, the flow and the datasheet are not built yet; they, and every locked row they
 serve, stand in `signoff/pending`. So do the open figures of this circuit: the stage-1 offset under
 mismatch (up to 31.3 mV over 8 seeds), the calibration records' quantisation of Be, the back end's
-common mode after power-up at ff_n40C_1v89, the unrounded SFDR goal at ss_085C_1v71 and the benches'
-run-time budgets. The whole CI run took 33 minutes (CI run of commit 2f4a785) and 37 minutes
+common mode after power-up at ff_n40C_1v89, the thin-oxide stress at the first turn-on after a clock
+stop, the unrounded SFDR goal at ss_085C_1v71 and the benches' run-time budgets. The whole CI run took 33 minutes (CI run of commit 2f4a785) and 37 minutes
 after the slot pool was changed to count the cores before it locks a slot (CI run of commit f7524cd,
 every figure the same).
 
