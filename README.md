@@ -264,19 +264,22 @@ parallel fingers merged (`layout/merge_fingers.py`) before simulation; junction 
 ![stage-1 core](doc/mdac1_core.png)
 
 The drawn core passes DRC in KLayout and Magic and matches its schematic in LVS (`signoff run
-signoff/mdac1_core.toml`); it covers 24779 um2. The boost rows keep two free tracks on each side of the
-pin and pinb buses, because the buses' coupling took the boost switch's gate 1.995 V from its source at
-the stress bench's first turn-on at ff_n40C_1v89 (design notes). With those tracks the core stays under
-1.98 V in steady conversion, which is all that the stress bench covers: its clock runs from its first
-edge with the stage outputs held near VCM. The first turn-on after the converter's clock has been
-stopped is not held. The stopped clock leaves the SC-CMFB unrefreshed, the stage-1 output common mode
-drifts up, and the first p1e pushes the floating bottom plates of the Cf units over the supply while
-the input switches' boosted gates are still low. That takes a stage-1 unit input switch past 1.98 V
-at ss_n40C_1v71 and the boost recharge device past it at ff_n40C_1v89. No bench of the project runs a
-clock restart; the case stands open in `signoff/pending`. The extracted summing nodes carry about 120 fF each,
+signoff/mdac1_core.toml`); it covers 24779 um2. The extracted summing nodes carry about 120 fF each,
 the boost top plates 35 fF. Extraction moves stage 1's g down by 0.0026 to 0.0057, its b by -0.0019 to
 -0.0040 and its offset by -0.12 to -0.20 mV (section 2.1, CI run of commit cfee568); the extracted fit
 error is 0.062 to 0.093 LSB in the CI run of commit 2f4a785, within the 0.25 LSB goal.
+
+The boost rows keep two free tracks on each side of the pin and pinb buses, because the buses' coupling
+took the boost switch's gate 1.995 V from its source at the stress bench's first turn-on at
+ff_n40C_1v89 (design notes). With those tracks the extracted core stays under 1.98 V in steady
+conversion (the stress row's largest, 1.976 V at ff_n40C_1v89 in the CI run of commit 2f4a785), which
+is all that the stress bench covers: its clock runs from its first edge with the stage outputs held
+near VCM. The first turn-on after the converter's clock has been stopped is not held. The stopped clock
+leaves the SC-CMFB unrefreshed, the stage-1 output common mode drifts up, and the first p1e pushes the
+floating bottom plates of the Cf units over the supply while the input switches' boosted gates are
+still low. That takes a stage-1 unit input switch past 1.98 V at ss_n40C_1v71 and the boost recharge
+device past it at ff_n40C_1v89. No bench of the project runs a clock restart, and the case stands open
+in `signoff/pending`.
 
 ## 6 Status
 
@@ -286,9 +289,9 @@ rows, the logic bench, the flow and the datasheet are not built yet; they, and e
 serve, stand in `signoff/pending`. So do the open figures of this circuit: the stage-1 offset under
 mismatch (up to 31.3 mV over 8 seeds), the calibration records' quantisation of Be, the back end's
 common mode after power-up at ff_n40C_1v89, the thin-oxide stress at the first turn-on after a clock
-stop, the unrounded SFDR goal at ss_085C_1v71 and the benches' run-time budgets. The whole CI run took 33 minutes (CI run of commit 2f4a785) and 37 minutes
-after the slot pool was changed to count the cores before it locks a slot (CI run of commit f7524cd,
-every figure the same).
+stop, the unrounded SFDR goal at ss_085C_1v71 and the benches' run-time budgets. The whole CI run
+took 33 minutes (CI run of commit 2f4a785) and 37 minutes after the slot pool was changed to count the
+cores before it locks a slot (CI run of commit f7524cd, every figure the same).
 
 ## 7 Tools
 
